@@ -1,0 +1,18 @@
+kulbiquad pd: supply current in power-down with CLK running
+.include spice/kulbiquad.spice
+.param en1=0 en2=1 en3=0 code1=27 code2=27
+.include benches/fixture.inc
+.include benches/clocked.inc
+VPD pds 0 {vdd}
+ISIG in cm dc 0
+
+XDUT in cm out iref pd clk en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d23 d24 d25 d26
++ ready vdd 0 kulbiquad
+
+.control
+tran 1n 6u 0 1n
+meas tran idd avg i(vdd) from=2u to=6u
+let idd_na = -idd*1e9
+print idd_na
+.endc
+.end

@@ -1,0 +1,97 @@
+.subckt bias IREF PDA VCM VCMS CM CMS IB1 IB2 IB3 IU1 IU2 VDD VSS
+
+* POWER SWITCH
+* Every branch of the block runs from VDDI, so this one standard-VT header is the off device
+* in each supply path when PDA is high. The lvt devices below leak far more at ff_hot.
+XHDR VDDI PDA VDD VDD sky130_fd_pr__pfet_01v8 W=60 L=0.5 ad=17.4 as=17.4 pd=120.6 ps=120.6 ; 0.4 kOhm on, 20 mV drop at full load
+XINVN PDAB PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; PDA inverter
+XINVP PDAB PDA VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; PDA inverter, L = 0.5 for low leakage
+
+* POWER-DOWN CLAMPS
+XUP VP PDAB VDDI VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the mirror gates at VDDI
+XUC VPC PDAB VDDI VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the cascode gates at VDDI
+XUQ VQ PDAB VDDI VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the class-AB source gates at VDDI
+XUG GP PDAB VDDI VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the CM pull-up gate at VDDI
+XDG GN PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the CM pull-down gate at VSS
+
+* REFERENCE INPUT
+XNR0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode half, 2.5 uA per 4/8 unit
+XNR1 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; diode half, 2.5 uA per 4/8 unit
+XNPASS VN PDAB IREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; connects the sink gates, no DC current
+XNOFF VN PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink gates to VSS in power-down
+
+* NMOS SINKS
+XNS0 VP VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, 2.5 uA into the PMOS reference
+XNS1 VPC VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1 uA for the cascode bias stack
+XNS2 VBT VN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.25 uA VCM buffer tail
+XNS3 AT VN VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; 2 uA CM driver input tail
+XNS4 GN VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1 uA class-AB bottom source
+XNS5 VBP2 VN VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=8 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.5 uA PMOS class-AB bias stack
+
+* PMOS REFERENCE AND CASCODE BIAS
+XPR PR VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, 2.5 uA at gm/ID near 9 for copy match
+XPRC VP VPC PR VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide cascode, low Vdsat
+* VDDI steps up within a few ns when the header closes. This capacitor lifts VP with it, so
+* the mirrors restart from off instead of passing a current spike to every output.
+XCVP VP VDDI sky130_fd_pr__cap_mim_m3_1 W=22 L=22 ; 1 pF, twice the VP gate load
+XPK1 VPC VPC VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, copy drains sit 0.3 V below VDDI
+
+* OUTPUT COPIES
+XPO0A PO0 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO0B PO0 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO0C IB1 VPC PO0 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, holds the copy drain off the load voltage
+XPO1A PO1 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO1B PO1 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO1C IB2 VPC PO1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, holds the copy drain off the load voltage
+XPO2A PO2 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO2B PO2 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO2C IB3 VPC PO2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, holds the copy drain off the load voltage
+XPO3A PO3 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO3B PO3 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO3C IU1 VPC PO3 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, holds the copy drain off the load voltage
+XPO4A PO4 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO4B PO4 VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, two per 5 uA output
+XPO4C IU2 VPC PO4 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, holds the copy drain off the load voltage
+
+* VCM REFERENCE
+XPV PV VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, 2.5 uA
+XPVC VR VPC PV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode unit
+* A long lvt diode run just above its zero-TC density gives about 0.95 V that follows the
+* lvt threshold across process, so the OTA tail keeps its headroom at ss_cold.
+XVR VR VR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 0.09 puts 2.5 uA near 0.95 V
+
+* VCM BUFFER
+XV1 VBD VR VBT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, reference side
+XV2 VCM VCMS VBT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, sense side
+XV3 VBD VBD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror load, low systematic offset
+XV4 VCM VBD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror load, low systematic offset
+XV5 VCM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls VCM low in power-down
+
+* CM DRIVER INPUT STAGE
+XA1 AD CMS AT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, sense side
+XA2 GP VCM AT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, reference side
+XA3 AD AD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=3.2 L=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; mirror load at the XOP density, no systematic offset
+XA4 GP AD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=3.2 L=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; mirror load at the XOP density, no systematic offset
+
+* CM DRIVER CLASS-AB CONTROL
+XNS6 VQ VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; copy of XNS4, so the top and bottom sources match
+XPQ VQ VQ VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion, its drain sits near the XT drain
+XT GP VQ VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1 uA top source, saturated at the small XOP VSG
+XF1 GP VBN2 GN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; floating source, 1.5x the stack density
+XF2 GN VBP2 GP VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; floating source, 1.5x the stack density
+XSP VBN2 VQ VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA NMOS stack source
+XS1 VBN2 VBN2 NB1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of XF1
+XS2 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; replica of XON, sets 6 uA idle
+XS3 VBP2 VBP2 NP1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of XF2
+XS4 NP1 NP1 VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of XOP
+
+* CM DRIVER OUTPUT
+XOP CM GP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 6 uA idle, sources the electrode return
+XON CM GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 6 uA idle, sinks the electrode return
+XRZP GP ZP VSS sky130_fd_pr__res_high_po_0p35 L=85 ; 85 kOhm, zero near the output pole
+XRZN GN ZN VSS sky130_fd_pr__res_high_po_0p35 L=85 ; 85 kOhm, zero near the output pole
+XCCP ZP CM sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF Miller capacitor
+XCCN ZN CM sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF Miller capacitor
+XCMD CM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls CM low in power-down
+
+.ends bias
