@@ -1,5 +1,4 @@
-* SUPPLY AND REFERENCE
-VDD vdd 0 {vdd}
+* BENCH SUPPLY AND REFERENCE
 VBENCH vb 0 {vdd}
 IREF vb iref 5u
 

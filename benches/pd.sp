@@ -1,6 +1,7 @@
 kulbiquad pd: supply current in power-down with CLK running
 .include spice/kulbiquad.spice
-.param en1=0 en2=1 en3=0 code1=27 code2=27
+.param en1=0 en2=1 en3=0 code1=26 code2=26
+VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/clocked.inc
 VPD pds 0 {vdd}

@@ -1,6 +1,7 @@
 kulbiquad span: f0 at the lowest and highest Q = 1 code pairs
 .include spice/kulbiquad.spice
 .param en1=0 en2=1 en3=0 code1=1 code2=1
+VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/static.inc
 ISIG in cm dc 0 ac 1

@@ -1,6 +1,7 @@
 kulbiquad stab: loop gain of every regulating amplifier, BR and BP modes
 .include spice/kulbiquad.spice
-.param en1=1 en2=0 en3=1 code1=27 code2=27
+.param en1=1 en2=0 en3=1 code1=26 code2=26
+VDD vdd 0 {vdd}
 .include benches/fixture.inc
 VPDA pdas 0 0
 VCLAMP clamps 0 0

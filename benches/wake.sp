@@ -1,7 +1,8 @@
 kulbiquad wake: PD release to READY, with the sequencer RTL in the loop
 .include spice/kulbiquad.spice
 .include benches/seq_cosim.inc
-.param en1=0 en2=1 en3=0 code1=27 code2=27 fsig=1meg
+.param en1=0 en2=1 en3=0 code1=26 code2=26 fsig=1meg
+VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/clocked.inc
 VPD pds 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)

@@ -23,8 +23,8 @@ XNOFF VN PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd
 * NMOS SINKS
 XNS0 VP VN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, 2.5 uA into the PMOS reference
 XNS1 VPC VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1 uA for the cascode bias stack
-XNS2 VBT VN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1.25 uA VCM buffer tail
-XNS3 AT VN VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=8 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; 2 uA CM driver input tail
+XNS2 VBT VN VSS VSS sky130_fd_pr__nfet_01v8 W=9.6 L=8 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; 6 uA VCM amplifier tail, sets gm of the first stage
+XNS3 AT VN VSS VSS sky130_fd_pr__nfet_01v8 W=8.8 L=8 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 5.5 uA CM driver input tail, fast class-AB gate nodes
 XNS4 GN VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1 uA class-AB bottom source
 XNS5 VBP2 VN VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=8 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.5 uA PMOS class-AB bias stack
 
@@ -60,18 +60,29 @@ XPVC VR VPC PV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 
 * lvt threshold across process, so the OTA tail keeps its headroom at ss_cold.
 XVR VR VR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=11 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L = 0.09 puts 2.5 uA near 0.95 V
 
-* VCM BUFFER
-XV1 VBD VR VBT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, reference side
-XV2 VCM VCMS VBT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, sense side
-XV3 VBD VBD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror load, low systematic offset
-XV4 VCM VBD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long mirror load, low systematic offset
+* VCM AMPLIFIER
+* Two stages, loaded by a series RC at VCM instead of a Miller capacitor. The 10 pF holds the
+* dominant pole at VCM and its resistor gives the zero, so the loop gain stays high and the output
+* impedance low through 3 MHz. The sense input sits on the diode side because the output stage inverts.
+XV1 VBD VCMS VBT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, sense side
+XV2 V1 VR VBT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, reference side
+XV3 VBD VBD VDDI VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; mirror load at the XV6 density, so V1 rests at VBD
+XV4 V1 VBD VDDI VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; mirror load at the XV6 density, so V1 rests at VBD
+* Standard VT for the mirror and the output on purpose. An lvt output would sit at 0.25 V VSG at
+* ff_hot and push XV4 out of saturation. With all three at one density VCM lands on VR within 1 mV.
+XV6 VCM V1 VDDI VDD sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; output, 10 uA
+XNS7 VCM VN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA output sink
+XRSN VCM VSN VSS sky130_fd_pr__res_high_po_0p35 L=0.5 ; 1.5 kOhm, zero near 11 MHz
+XCSN VSN VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, dominant pole at VCM
 XV5 VCM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls VCM low in power-down
 
 * CM DRIVER INPUT STAGE
-XA1 AD CMS AT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, sense side
-XA2 GP VCM AT VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, reference side
-XA3 AD AD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=3.2 L=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; mirror load at the XOP density, no systematic offset
-XA4 GP AD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=3.2 L=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 ; mirror load at the XOP density, no systematic offset
+* The reference is VR, not VCM. Through the Cgd of XA2 the high-gain node GP fed back onto VCM,
+* which gave the opened VCM loop right-half-plane poles at ss_cold.
+XA1 AD CMS AT VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; input pair, sense side
+XA2 GP VR AT VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; input pair, reference side
+XA3 AD AD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=12.8 L=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 ; mirror load, L = 1 for first-stage gain
+XA4 GP AD VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=12.8 L=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 ; mirror load, L = 1 for first-stage gain
 
 * CM DRIVER CLASS-AB CONTROL
 XNS6 VQ VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; copy of XNS4, so the top and bottom sources match
@@ -81,17 +92,17 @@ XF1 GP VBN2 GN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 ad=0.435 as=0.435 pd=3.
 XF2 GN VBP2 GP VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; floating source, 1.5x the stack density
 XSP VBN2 VQ VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA NMOS stack source
 XS1 VBN2 VBN2 NB1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of XF1
-XS2 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; replica of XON, sets 6 uA idle
+XS2 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; replica of XON, sets 6 uA idle
 XS3 VBP2 VBP2 NP1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of XF2
-XS4 NP1 NP1 VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of XOP
+XS4 NP1 NP1 VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=2.8 L=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; replica of XOP
 
 * CM DRIVER OUTPUT
-XOP CM GP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 6 uA idle, sources the electrode return
-XON CM GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 6 uA idle, sinks the electrode return
-XRZP GP ZP VSS sky130_fd_pr__res_high_po_0p35 L=85 ; 85 kOhm, zero near the output pole
-XRZN GN ZN VSS sky130_fd_pr__res_high_po_0p35 L=85 ; 85 kOhm, zero near the output pole
-XCCP ZP CM sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF Miller capacitor
-XCCN ZN CM sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; 0.2 pF Miller capacitor
+* No Miller capacitors. The series RC at CM and the electrode capacitance take the dominant pole,
+* so the output stays nearly resistive at 1 MHz.
+XOP CM GP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 6 uA idle, L = 0.7 for output-stage gain
+XON CM GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 6 uA idle, L = 0.7 for output-stage gain
+XRSC CM VSC VSS sky130_fd_pr__res_high_po_0p35 L=3 ; 4 kOhm, zero near 4 MHz
+XCSC VSC VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, dominant pole at CM
 XCMD CM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls CM low in power-down
 
 .ends bias

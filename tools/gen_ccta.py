@@ -10,7 +10,7 @@ SPICE = Path(__file__).resolve().parent.parent / "spice"
 N='sky130_fd_pr__nfet_01v8'; NL='sky130_fd_pr__nfet_01v8_lvt'
 P='sky130_fd_pr__pfet_01v8'; PL='sky130_fd_pr__pfet_01v8_lvt'
 S=dict()
-for a in sys.argv[1:]:
+for a in [a for a in sys.argv[1:] if '=' in a]:
     k,v=a.split('='); S[k]=v
 def fmt(x):
     return ('%.3f'%x).rstrip('0').rstrip('.')
@@ -125,5 +125,8 @@ def build(kind):
     return L
 
 if __name__=='__main__':
+    target = SPICE
+    if len(sys.argv) > 2 and sys.argv[1] == '--out':
+        target = Path(sys.argv[2])
     for kind in ('ccta1', 'ccta2'):
-        (SPICE / f'{kind}.spice').write_text('\n'.join(build(kind)) + '\n')
+        (target / f'{kind}.spice').write_text('\n'.join(build(kind)) + '\n')

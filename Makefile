@@ -1,0 +1,60 @@
+PYTHON ?= python3
+LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build gmid seq netlists sim test pytest signoff clean
+
+all: build
+
+build: gmid seq netlists
+
+# SIZING TABLES
+gmid: build/gmid/.done
+build/gmid/.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py
+	touch $@
+
+# SEQUENCER
+seq: build/seq/seq.spice build/seq/seq.vvp
+build/seq/seq_mapped.v: rtl/seq.sv
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/yosys.log -p "read_liberty -lib $(LIB); \
+	  read_slang rtl/seq.sv --top seq; synth -top seq -flatten; dfflibmap -liberty $(LIB); \
+	  opt -purge; abc -liberty $(LIB) -dont_use sky130_fd_sc_hd__lpflow_*; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; write_verilog -noattr -noexpr $@"
+build/seq/seq.spice: build/seq/seq_mapped.v tools/seq_netlist.py
+	$(PYTHON) tools/seq_netlist.py $< $@
+build/seq/seq.vvp: rtl/seq.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/seq.sv
+
+# GENERATED NETLISTS
+# The committed DAC and conveyor netlists must equal what their scripts type out.
+netlists:
+	mkdir -p build/netlists
+	$(PYTHON) tools/gen_idac.py build/netlists/idac.spice
+	cmp build/netlists/idac.spice spice/idac.spice
+	cd build/netlists && $(PYTHON) ../../tools/gen_ccta.py --out . && cmp ccta1.spice ../../spice/ccta1.spice && cmp ccta2.spice ../../spice/ccta2.spice
+
+# MAIN JOB: the whole circuit at the 1 MHz, Q = 1 code, typical corner
+sim: build
+	signoff sim signoff/kulbiquad.toml ac --corner tt
+	signoff sim signoff/kulbiquad.toml thd --corner tt
+	signoff sim signoff/kulbiquad.toml power --corner tt
+
+# CI
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "=== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

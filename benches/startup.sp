@@ -1,0 +1,36 @@
+kulbiquad startup: bias currents after a supply ramp with PD high and after PD falls
+.include spice/kulbiquad.spice
+.param en1=0 en2=1 en3=0 code1=26 code2=26
+.include benches/fixture.inc
+.include benches/clocked.inc
+ISIG in cm dc 0
+
+* VDD ramps in 2 us with PD held high through it, then PD falls at 3 us.
+VDD vdd 0 pwl(0 0 2u {vdd})
+VPD pds 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
+
+XDUT in cm out iref pd clk en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d23 d24 d25 d26
++ ready vdd 0 kulbiquad
+
+.control
+set wr_singlescale
+set wr_vecnames
+save @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc1.xmb1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc2.xmb1.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(pd)
+tran 2n 8u 0 2n
+let ib_splitter = @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
+let ib_ccta1 = @m.xdut.xana.xcore.xcc1.xmb1.msky130_fd_pr__nfet_01v8[id]
+let ib_ccta2 = @m.xdut.xana.xcore.xcc2.xmb1.msky130_fd_pr__nfet_01v8[id]
+let iu_idac1 = @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
+let iu_idac2 = @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
+let tail_ccta1 = @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id]
+let tail_ccta2 = @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt ib_splitter ib_ccta1 ib_ccta2 iu_idac1 iu_idac2 tail_ccta1 tail_ccta2
+.endc
+.end

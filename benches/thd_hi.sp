@@ -1,0 +1,24 @@
+kulbiquad thd_hi: 5 uA peak at f0 of the top code pair, the class-A limit
+.include spice/kulbiquad.spice
+.param en1=0 en2=1 en3=0 code1=127 code2=127
+VDD vdd 0 {vdd}
+.include benches/fixture.inc
+.include benches/static.inc
+ISIG in cm dc 0 ac 1 sin(0 5u 1meg)
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 200 500k 10meg
+let gain = mag(i(vout))
+let peak = vecmax(gain)
+meas ac fin_hz find frequency when gain=peak*0.99999 rise=1
+set fsig = "$&fin_hz"
+alter @isig[sin] = [ 0 5u $fsig ]
+tran 1n 16u 0 1n
+let iout = i(vout)
+wrdata thd_hi.txt iout
+echo "$fsig" > thd_hi_freq.txt
+.endc
+.end
