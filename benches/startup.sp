@@ -21,16 +21,19 @@ save @m.xdut.xana.xcore.xcc2.xmb1.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc1.xmt4.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc2.xmt4.msky130_fd_pr__nfet_01v8[id]
 save v(vdd) v(pd)
-tran 2n 8u 0 2n
+tran 2n 12u 0 2n
 let ib_splitter = @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
 let ib_ccta1 = @m.xdut.xana.xcore.xcc1.xmb1.msky130_fd_pr__nfet_01v8[id]
 let ib_ccta2 = @m.xdut.xana.xcore.xcc2.xmb1.msky130_fd_pr__nfet_01v8[id]
 let iu_idac1 = @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
 let iu_idac2 = @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
-let tail_ccta1 = @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id]
-let tail_ccta2 = @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id]
+* each OTA tail is the idac current, split between two half-tail devices
+let tail_ccta1 = @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xana.xcore.xcc1.xmt4.msky130_fd_pr__nfet_01v8[id]
+let tail_ccta2 = @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xana.xcore.xcc2.xmt4.msky130_fd_pr__nfet_01v8[id]
 wrdata startup.txt ib_splitter ib_ccta1 ib_ccta2 iu_idac1 iu_idac2 tail_ccta1 tail_ccta2
 .endc
 .end
