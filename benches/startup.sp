@@ -1,10 +1,11 @@
-kulbiquad startup: bias currents after a supply ramp with PD high and after PD falls
+kulbiquad startup: bias currents after a supply ramp with PD high and after PD falls, BR mode
 .include spice/kulbiquad.spice
-.param en1=0 en2=1 en3=0 code1=26 code2=26
+.param en1=1 en2=0 en3=1 code1=26 code2=26
 .include benches/fixture.inc
 .include benches/clocked.inc
 ISIG in cm dc 0
 
+* BR mode sets EN3, so the conveyor of ccta1 and the I1 and I3 copies start up as well.
 * VDD ramps in 2 us with PD held high through it, then PD falls at 3 us.
 VDD vdd 0 pwl(0 0 2u {vdd})
 VPD pds 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
@@ -24,6 +25,8 @@ save @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xcc1.xmt4.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xcc2.xmt4.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc1.xms.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xana.xcore.xcc2.xms.msky130_fd_pr__nfet_01v8[id]
 save v(vdd) v(pd)
 tran 2n 12u 0 2n
 let ib_splitter = @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
@@ -34,6 +37,8 @@ let iu_idac2 = @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
 * each OTA tail is the idac current, split between two half-tail devices
 let tail_ccta1 = @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xana.xcore.xcc1.xmt4.msky130_fd_pr__nfet_01v8[id]
 let tail_ccta2 = @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xana.xcore.xcc2.xmt4.msky130_fd_pr__nfet_01v8[id]
-wrdata startup.txt ib_splitter ib_ccta1 ib_ccta2 iu_idac1 iu_idac2 tail_ccta1 tail_ccta2
+let sense_ccta1 = @m.xdut.xana.xcore.xcc1.xms.msky130_fd_pr__nfet_01v8[id]
+let sense_ccta2 = @m.xdut.xana.xcore.xcc2.xms.msky130_fd_pr__nfet_01v8[id]
+wrdata startup.txt ib_splitter ib_ccta1 ib_ccta2 iu_idac1 iu_idac2 tail_ccta1 tail_ccta2 sense_ccta1 sense_ccta2
 .endc
 .end

@@ -1,7 +1,7 @@
 kulbiquad wake_low: PD release to READY at the 250 kHz, Q = 1 code
 .include spice/kulbiquad.spice
 .include benches/seq_cosim.inc
-.param en1=0 en2=1 en3=0 code1=7 code2=7 fsig=250k
+.param en1=0 en2=1 en3=0 code1=2 code2=2 fsig=250k
 VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/clocked.inc

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who took no part in it.
+They worked concrete cases through it by hand and reported only faults they
+could show. A second review of the plan added three cases. The table keeps each
+failing case, its severity, the fix we took and the run that covers it. The
+figures at tt come from the ``signoff run`` of the design named in the README's
+results table, on schematic netlists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covering run, figure at tt
+   * - R1
+     - With the 1 MHz code at 40 of 63, the top code gives only 0.80 to
+       0.92 MHz at ss_cold, and less at ss 85 C.
+     - blocks f0_top
+     - 7-bit DACs (codes 1 to 127) and a 1 MHz code of 26. The transconductor
+       degeneration carries no DC, so it costs no tail headroom. In the biquad
+       block runs, 1 MHz was reached at code 54 at ss_cold and at code 79 at
+       ss 85 C.
+     - span bench at every corner: f0 at code 127 is 1500 kHz (1277 kHz at
+       ss_cold), at code 1 it is 142 kHz. The ss 85 C and ff -20 C crossings
+       are not yet run as whole-circuit benches (pending).
+   * - R2
+     - d_cosim draws no supply current, so a power-down bench built on it would
+       pass a sequencer whose clocked flops draw microamps.
+     - blocks pd_current, false pass
+     - CLK is gated by PD at the pin and the flops are held in reset. The pd
+       bench runs the Yosys mapping of the sequencer as kit cell netlists with
+       CLK at 8 MHz.
+     - pd bench: 1.3 nA at tt, 12.2 nA at ff_hot.
+   * - R3
+     - Four non-dominant poles at 30 MHz add 7.6 degrees of loop lag, and the
+       regulated input's inductive impedance adds up to 0.7 dB, so Q and the
+       gain at f0 run high at ff_hot.
+     - blocks main_gain
+     - The core's non-dominant poles came out well above 30 MHz, so the series
+       Rz was left out: it lowered Q to 0.89 (failure notes). The peaking came
+       from the VCM and CM drivers and the input loop instead, and those were
+       rebuilt (failure notes).
+     - ac bench at every corner: Q 0.95, gain +0.23 dB (+0.44 dB at ff_hot).
+   * - R4
+     - A large, slow output copy carrying 5 uA on about 8 uA gives HD2 of -32
+       to -38 dB at ff_hot.
+     - blocks thd
+     - The two Z- copies share the sense gate, each copy is 25 um2 at W/L = 1,
+       and the large devices are the static cancel sources.
+     - thd bench at every corner: -46.4 dB (-41.5 dB at ff_hot).
+   * - R5
+     - The offset budget added to 349 nA and a design on budget fails one 30
+       sample run in eight.
+     - degrades margin
+     - The offset is the mismatch of the two Z- paths only, with standard-VT
+       NMOS copies and 432 um2 PMOS cancel sources.
+     - offset bench, 30 seeds at tt: mean + 3 sigma 184 nA.
+   * - R6
+     - At ss_cold and codes 63 to 127 a cascoded DAC sink is in triode under
+       the OTA tail and IS falls short.
+     - blocks f0_top
+     - DAC units are uncascoded pairs of a wide lvt device over a standard-VT
+       device on one gate, which saturate at 0.12 V. VCM sits at 0.95 V.
+     - idac bench with the tail held at 0.15 V, code 127: -0.80 % (-0.74 % at
+       ss_cold). The span bench covers the top code in the whole circuit.
+   * - R7
+     - If the electrode returned to VCM, its 5 uA at f0 would ripple every
+       reference and Y input.
+     - blocks thd or gain
+     - A separate class-AB CM driver takes the electrode return; VCM drives
+       gates only.
+     - ac and thd benches with the source returned to CM; the stab bench
+       measures the CM loop: 48 degrees at tt, 45.4 degrees at ff_hot.
+   * - R8
+     - A VDD ramp with PD low clears no flop, so READY can rise on an unbiased
+       filter.
+     - degrades margin
+     - Use rule: PD is high while VDD ramps.
+     - startup bench ramps VDD with PD high and then releases PD: 3.9 us to
+       settle. The sequencer's reset test in Icarus comes with the logic
+       bench, which is not built yet (pending).
+   * - R9
+     - 5 uA peak at the 250 kHz code clips both OTAs, whose tails are 1.3 to
+       5 uA.
+     - outside the binding rows
+     - The permitted input peak is about IS/4 per code and never above 5 uA.
+     - The model's THD map across codes comes with the model (pending). The
+       top-code case is covered below.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covering run, figure at tt
+   * - 1
+     - Only the splitter could clamp at wake-up, and node B, left at VSS after
+       a long power-down, slews for microseconds after CLAMP falls. The 250 kHz
+       code is then not settled at READY.
+     - blocks ready_settled at low codes
+     - Both CCTAs have a CLAMP switch from ZP to Y, so nodes A and B start at
+       VCM. The splitter's outputs are off while CLAMP is high.
+     - wake_low bench, the 250 kHz code (2) with A and B starting at VSS:
+       READY at 12.0 us, amplitude error 0.15 % (worst corner).
+   * - 2
+     - No bench ran LP or BR, so a wrong-polarity conveyor copy or a dead I1
+       or I3 gate would ship with every row met.
+     - blocks LP and BR
+     - ac_lp and ac_br benches at every corner; the stab bench measures every
+       loop in BR with EN3 set, and the startup bench runs in BR.
+     - ac_lp: 0.00 dB and 173.6 degrees at a tenth of f0. ac_br: -0.09 dB at
+       a tenth of f0 and a 57 dB notch; +1.25 dB at three times f0, which
+       misses its +1 dB limit (pending).
+   * - 3
+     - The IS/4 rule permits input peaks that cut off the fixed class-A stages
+       at high codes.
+     - blocks THD at high codes
+     - The use rule caps the peak at 5 uA whatever the code.
+     - thd_hi bench, 5 uA at f0 of code 127: -33.1 dB at tt, -30.6 dB at
+       ss_cold. The cap is not enough at the top codes, so the case is still
+       open and listed.

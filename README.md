@@ -1,0 +1,72 @@
+# kulbiquad
+
+kulbiquad is a current-mode bandpass filter macro for the bioimpedance receive channel of a wearable chip, on SKY130 (sky130A, 1.8 V devices). It takes the electrode sense current, filters it with a centre frequency tunable from 250 kHz to 1 MHz at Q = 1, and hands a current to the next stage's diode-connected input. It powers down between measurements and wakes to a defined ready point.
+
+The filter is the three-input, single-output universal biquad of two current conveyor transconductance amplifiers (CCTAs) and two grounded capacitors (Tomar et al. 2013, section 2). Two 7-bit current DACs set the transconductor tails IS1 and IS2, and a splitter routes the input to the BP, LP or BR node. Every analog block is a transistor netlist on the kit's devices, and the wake-up sequencer is synthesisable SystemVerilog mapped to the kit's standard cells.
+
+## Block diagram
+
+```
+ electrode             +-----------+ I1 ----------------------------> X2 --+
+ i_s || 100k || 5p     | splitter  | I2 ------> node A (C1) <--- ZP2      |  ccta2
+ IN <---------- CM  -->| EN1..EN3  | I3 --> X1 --+                ON2 --> X2
+                       +-----------+             | ccta1          ZN2 --> node B
+                                                 +-> ZP1 --> node B (C2)
+                                      node A <-- ON1              ZN2' --> OUT --> next stage
+ IREF --> bias --> IB1..IB3, IU1, IU2, VCM (Y of both CCTAs), CM (electrode return)
+ D1[6:0] --> idac1 --> IS1 (ccta1 tail)      D2[6:0] --> idac2 --> IS2 (ccta2 tail)
+ CLK, PD --> seq --> PDA (power-down of every block), CLAMP (A and B held at VCM), READY
+```
+
+With C1 on node A and C2 on node B, f0 = sqrt(gm1 gm2 / (C1 C2)) / 2 pi, Q = sqrt(C1 gm1 / (C2 gm2)) and the BP gain at f0 is +1. C1 and C2 are 9.8 pF MIM capacitors, so equal codes give Q = 1.
+
+## Results
+
+Every figure below is from the schematic netlists (no block is drawn yet), in ngspice with the kit's models, from one `signoff run signoff/kulbiquad.toml` of the design at commit RESULTS_COMMIT (2026-12-24). Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+The planted fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row in the same run. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the sequencer and the tables, then runs the whole circuit at the 1 MHz, Q = 1 code at tt and prints f0, Q, gain at f0, THD and power |
+| `make test` | builds everything from source, runs pytest and `signoff run` on each configuration in `signoff/`; this is what `.ci/run` calls |
+
+Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| IN | input, current | electrode sense current, held at VCM by the splitter's regulated input |
+| CM | output, voltage | electrode return, driven to the reference by a class-AB driver |
+| OUT | output, current | filtered current into the next stage's diode-connected NMOS input |
+| IREF | input, current | 5 uA reference current sourced into the pin |
+| PD | input | power-down, high while VDD ramps; asserts asynchronously |
+| CLK | input | 8 MHz clock for the wake-up counts; gated off while PD is high |
+| EN1, EN2, EN3 | input | splitter selection: BP 010, LP 001, BR 101 (HP 100 and AP 111 also work) |
+| D1_0 to D1_6 | input | IS1 code, binary, 1 to 127; one unit is IREF / 7 |
+| D2_0 to D2_6 | input | IS2 code, binary, 1 to 127 |
+| READY | output | rises 12 us after PD falls, once the filter has settled |
+| VDD, VSS | supply | 1.71 to 1.89 V |
+
+The input peak at f0 should stay below about IS/4, and never above 5 uA, where the class-A conveyors and copies run out of current. At the top codes even 5 uA exceeds the THD limit, as the pending list records.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit per block (`splitter`, `ccta1`, `ccta2`, `idac`, `bias`) and the top `kulbiquad.spice` |
+| `rtl/` | the wake-up sequencer |
+| `benches/` | ngspice decks, one per figure group, and their shared fixture |
+| `meas/` | measurement code for the benches' data files, with tests in `tests/` |
+| `tools/` | the gm/ID table extractor, the generators of the DAC and CCTA netlists, and the sequencer's netlister |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design-failure notes |
+
+`spice/idac.spice`, `spice/ccta1.spice` and `spice/ccta2.spice` are typed out by `tools/gen_idac.py` and `tools/gen_ccta.py`, which hold the sizes and their reasons; `make test` checks that the committed netlists equal their output.
