@@ -11,7 +11,9 @@ Apd [%vd(PD mid)] [pd_d] seq_adc
 * RTL
 * Icarus matches the vectors to the module ports in declaration order.
 Artl [clk_d pd_d] [pda_d clamp_d ready_d] seq_vlog
-.model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq.vvp"]
+* ngspice lower-cases this path, so it climbs from the run folder (build/signoff/NAME/spec/BENCH/CORNER)
+* instead of naming the project root, which may hold capitals.
+.model seq_vlog d_cosim simulation="ivlng" sim_args=["../../../../../../build/seq/seq.vvp"]
 
 * OUTPUT BRIDGES
 Apda [pda_d] [pda_unit] seq_dac

@@ -84,7 +84,7 @@ First review
        filter.
      - degrades margin
      - Use rule: PD is high while VDD ramps.
-     - startup bench ramps VDD with PD high and then releases PD: 3.9 us to
+     - startup bench ramps VDD with PD high and then releases PD: 4.4 us to
        settle. The sequencer's reset test in Icarus comes with the logic
        bench, which is not built yet (pending).
    * - R9

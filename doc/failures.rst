@@ -173,8 +173,8 @@ No reset at time zero
 
 Lower-cased d_cosim path
    ngspice lower-cases the d_cosim file path, so a path with capitals is not
-   found. The path is built from the project root, which must be in lower
-   case.
+   found. The path now climbs from the run folder to the build folder, so the
+   project root's own name does not matter.
 
 Counter stuck with a coarse time step
    A cell-level transient with a 1 ns maximum step once left the counter at 1
