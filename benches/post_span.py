@@ -1,4 +1,3 @@
-"""Prints f0 at the lowest and highest code pairs of the span bench."""
 import os
 import sys
 from pathlib import Path

@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Types out spice/ccta1.spice and spice/ccta2.spice, the two conveyor transconductance amplifiers.
-
-Sizes and their reasons live here. NAME=W,L arguments override one device while sizing.
-"""
 import sys
 from pathlib import Path
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Types out spice/idac.spice, the 7-bit tuning DAC, from its unit geometry."""
 import sys
 from pathlib import Path
 
