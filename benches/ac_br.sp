@@ -14,7 +14,7 @@ let gain = mag(h)
 meas ac br_low_db find vdb(h) at=100k
 meas ac br_high_db find vdb(h) at=3meg
 let floor = vecmin(gain)
-let br_notch_db = -20*log10(floor)
+let br_notch_db = br_low_db - 20*log10(floor)
 print br_low_db br_high_db br_notch_db
 .endc
 .end

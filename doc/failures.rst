@@ -182,3 +182,36 @@ Counter stuck with a coarse time step
    the count, measures CLAMP's release and uses it in its figure, so a stuck
    count voids the run. The benches run the cells with a 1 to 2 ns step, and
    CLAMP fell at 4.13 us at tt in the power bench.
+
+Open misses
+-----------
+
+BR gain above f0, attempt 1
+   In BR the gain at three times f0 is +1.25 dB at tt and +1.52 dB at ff_hot,
+   against +1 dB (ac_br bench, signoff run). The HP part of BR enters at X2.
+   There the conveyor's X input turns inductive near its X-loop crossover (8 to
+   11 MHz) and peaks with the node capacitance, so the HP path gains up to
+   +6 dB at 10 MHz (HP-only run, tt). No fix is taken yet. A faster X loop or
+   less capacitance at X2 are the candidates.
+
+THD at the top code, attempt 1
+   5 uA peak at f0 of code 127 (1.3 to 1.8 MHz) gives -33.1 dB at tt and
+   -30.6 dB at ss_cold (thd_hi bench, signoff run), against -36 dB. The
+   class-A conveyor and output copy carry 5 uA on an 8 uA bias at a higher f0
+   than at the 1 MHz code, where the same input gives -41.5 dB at worst. No fix
+   is taken yet. Either the permitted input peak falls below 5 uA at high codes
+   (datasheet, from the model) or the conveyor gets more bias and bandwidth.
+
+Benches
+-------
+
+Start-up figure set by the clamp release
+   The start-up bench first read one half-tail device of each transconductor.
+   Its share of IS moves when CLAMP releases, so the figure was the clamp time
+   (3.9 us after PD) rather than a bias settling. The bench now reads the sum
+   of both half tails, which is the DAC current itself.
+
+BR notch not referred to the passband
+   The BR notch depth was first taken against 0 dB rather than against the
+   passband that the row names. It is now the f0/10 gain less the notch
+   minimum, 0.1 to 0.2 dB less than before.

@@ -43,7 +43,7 @@ Every figure below is from the schematic netlists (no block is drawn yet), in ng
 | LP phase at f0/10 | 160 to 180 deg (own row) | 173.6 deg | 172.4 deg | 174.3 deg | schematic |
 | BR gain at f0/10 | -2 to +1 dB (own row) | -0.09 dB | -0.17 dB | -0.08 dB | schematic |
 | BR gain at 3 f0 | -2 to +1 dB (own row) | +1.25 dB | +0.95 dB | +1.52 dB | schematic |
-| BR notch depth | at least 20 dB (own row) | 57.4 dB | 56.9 dB | 58.5 dB | schematic |
+| BR notch depth below the f0/10 passband | at least 20 dB (own row) | 57.3 dB | 56.8 dB | 58.5 dB | schematic, `signoff sim` of ac_br after the notch was referred to the passband |
 | READY, 250 kHz code | at most 20 us (own row) | 12.00 us | 12.00 us | 12.00 us | schematic |
 | amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.147 % | 0.080 % | 0.006 % | schematic |
 | THD, 5 uA at f0 of code 127 | at most -36 dB (own row) | -33.1 dB | -30.6 dB | -33.1 dB | schematic |
