@@ -206,10 +206,12 @@ Benches
 -------
 
 Start-up figure set by the clamp release
-   The start-up bench first read one half-tail device of each transconductor.
-   Its share of IS moves when CLAMP releases, so the figure was the clamp time
-   (3.9 us after PD) rather than a bias settling. The bench now reads the sum
-   of both half tails, which is the DAC current itself.
+   The start-up bench first read one half-tail device of each transconductor,
+   whose share of IS moves when CLAMP releases. It now reads the sum of both
+   half tails, the DAC current itself. That sum also moves by more than 5 %
+   at the release, because the tail voltage changes, so the start-up figure
+   still ends about 0.9 us after CLAMP falls (4.4 us after PD in BR, startup
+   bench). Bias settling alone is faster: 1 to 2 us for the reference currents.
 
 BR notch not referred to the passband
    The BR notch depth was first taken against 0 dB rather than against the
