@@ -210,7 +210,7 @@ Start-up figure set by the clamp release
    whose share of IS moves when CLAMP releases. It now reads the sum of both
    half tails, the DAC current itself. That sum also moves by more than 5 %
    at the release, because the tail voltage changes, so the start-up figure
-   still ends about 0.9 us after CLAMP falls (4.4 us after PD in BR, startup
+   still ends within about 0.5 us of CLAMP falling (4.4 us after PD in BR, startup
    bench). Bias settling alone is faster: 1 to 2 us for the reference currents.
 
 BR notch not referred to the passband
