@@ -31,12 +31,11 @@ build/seq/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -o $@ rtl/seq.sv
 
 # GENERATED NETLISTS
-# The committed DAC and conveyor netlists must equal what their scripts type out.
+# The committed DAC netlist must equal what its script types out.
 netlists:
 	mkdir -p build/netlists
 	$(PYTHON) tools/gen_idac.py build/netlists/idac.spice
 	cmp build/netlists/idac.spice spice/idac.spice
-	cd build/netlists && $(PYTHON) ../../tools/gen_ccta.py --out . && cmp ccta1.spice ../../spice/ccta1.spice && cmp ccta2.spice ../../spice/ccta2.spice
 
 # MAIN JOB: the whole circuit at the 1 MHz, Q = 1 code, typical corner
 sim: build

@@ -17,28 +17,22 @@ XDUT in cm out iref pd clk en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d
 set wr_singlescale
 set wr_vecnames
 save @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc1.xmb1.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc2.xmb1.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc1.xmt4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc2.xmt4.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc1.xms.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xana.xcore.xcc2.xms.msky130_fd_pr__nfet_01v8[id]
+save i(v.xdut.xana.xcore.vpib2) i(v.xdut.xana.xcore.vpib3)
+save i(v.xdut.xana.xcore.vpis1) i(v.xdut.xana.xcore.vpis2) i(v.xdut.xana.xcore.vpvdd)
 save v(vdd) v(pd)
 tran 2n 12u 0 2n
 let ib_splitter = @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
-let ib_ccta1 = @m.xdut.xana.xcore.xcc1.xmb1.msky130_fd_pr__nfet_01v8[id]
-let ib_ccta2 = @m.xdut.xana.xcore.xcc2.xmb1.msky130_fd_pr__nfet_01v8[id]
 let iu_idac1 = @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
 let iu_idac2 = @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
-* each OTA tail is the idac current, split between two half-tail devices
-let tail_ccta1 = @m.xdut.xana.xcore.xcc1.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xana.xcore.xcc1.xmt4.msky130_fd_pr__nfet_01v8[id]
-let tail_ccta2 = @m.xdut.xana.xcore.xcc2.xmt3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xana.xcore.xcc2.xmt4.msky130_fd_pr__nfet_01v8[id]
-let sense_ccta1 = @m.xdut.xana.xcore.xcc1.xms.msky130_fd_pr__nfet_01v8[id]
-let sense_ccta2 = @m.xdut.xana.xcore.xcc2.xms.msky130_fd_pr__nfet_01v8[id]
-wrdata startup.txt ib_splitter ib_ccta1 ib_ccta2 iu_idac1 iu_idac2 tail_ccta1 tail_ccta2 sense_ccta1 sense_ccta2
+
+* The core is read at its pins, because extraction renumbers the devices inside it.
+let ib_ccta1 = i(v.xdut.xana.xcore.vpib2)
+let ib_ccta2 = i(v.xdut.xana.xcore.vpib3)
+let tail_ccta1 = i(v.xdut.xana.xcore.vpis1)
+let tail_ccta2 = i(v.xdut.xana.xcore.vpis2)
+let idd_core = i(v.xdut.xana.xcore.vpvdd)
+wrdata startup.txt ib_splitter ib_ccta1 ib_ccta2 iu_idac1 iu_idac2 tail_ccta1 tail_ccta2 idd_core
 .endc
 .end

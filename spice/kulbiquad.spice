@@ -1,3 +1,12 @@
+* LEAF BLOCKS
+* Every leaf is included here, because a configuration that draws the core supplies only that cell.
+.include spice/splitter.spice
+.include spice/ccta1.spice
+.include spice/ccta2.spice
+.include spice/core.spice
+.include spice/idac.spice
+.include spice/bias.spice
+
 * FILTER CORE WITH OPEN SENSE PINS
 .subckt kulbiquad_core IN INS CM CMS OUT IREF EN1 EN2 EN3
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6
@@ -10,18 +19,22 @@ XDAC2 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 IU2 IS2 PDA VDD VSS idac
 
 * SIGNAL PATH
 XSPL IN INS EN1 EN2 EN3 PDA CLAMP X2 A X1 VCM IB1 VDD VSS splitter
-XCC1 VCM X1 XS1 B A IS1 EN3 PDA CLAMP IB2 VDD VSS ccta1
-XCC2 VCM X2 XS2 A B OUT X2 IS2 PDA CLAMP IB3 VDD VSS ccta2
 
-* INTEGRATING CAPACITORS
-XC1 A VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 9.8 pF, 63 uS gives 1 MHz
-XC2 B VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; matched to C1 for Q = 1 at equal codes
+* DRAWN CORE
+* Each conveyor terminal is a pin of its own, so the loops close here.
+XCORE VCM X1 XS1 B A X2 XS2 X2 A B OUT A B IS1C IS2C IB2C IB3C EN3 PDA CLAMP VDDC VSS core
+
+* CORE CURRENT PROBES
+* Extraction renumbers the devices inside the core, so the start-up bench reads
+* its bias, tail and supply currents through these 0 V sources.
+VPIS1 IS1C IS1 0
+VPIS2 IS2C IS2 0
+VPIB2 IB2 IB2C 0
+VPIB3 IB3 IB3C 0
+VPVDD VDD VDDC 0
 
 * ESTIMATED WIRE LOADS
-CWA A VSS 60f
-CWB B VSS 60f
-CWX1 X1 VSS 30f
-CWX2 X2 VSS 40f
+* A, B and the X nets are wired inside the drawn core, whose extraction carries them.
 CWIN IN VSS 80f
 CWOUT OUT VSS 50f
 CWVCM VCM VSS 150f
