@@ -40,6 +40,17 @@ def run_meas(*arguments):
     return result, figures
 
 
+def simulator_grid(end, steps, edges=(), edge_span=5e-9, edge_step=0.2e-9, seed=3):
+    """A coarse, jittered time axis refined around edges, as a simulator's own steps are."""
+    generator = np.random.default_rng(seed)
+    step = end / steps
+    time = np.arange(steps + 1) * step
+    time[1:-1] += generator.uniform(-0.4, 0.4, steps - 1) * step
+    fine = [edge + np.arange(-edge_span, edge_span, edge_step) for edge in edges]
+    time = np.unique(np.concatenate([time, *fine]))
+    return time[(time >= 0) & (time <= end)]
+
+
 def log_sweep(start=1e4, stop=1e8, per_decade=20):
     decades = np.log10(stop / start)
     return start * 10 ** (np.arange(int(round(decades * per_decade)) + 1) / per_decade)
@@ -111,11 +122,8 @@ def test_ac_peak_outside_sweep_fails():
 # THD
 
 def test_thd_non_uniform_grid():
-    generator = np.random.default_rng(7)
     frequency = 1e6
-    step = 15 / frequency / 30000
-    time = np.arange(30001) * step
-    time[1:-1] += generator.uniform(-0.4, 0.4, 29999) * step
+    time = simulator_grid(15 / frequency, 15 * 128, seed=7)
     phase = 2 * np.pi * frequency * time
     harmonic = 0.01 / np.sqrt(2)
     signal = (3e-6 + 5e-6 * np.sin(phase + 0.3)
@@ -138,11 +146,8 @@ def test_thd_short_record_fails():
 # WAKE
 
 def wake_record(ready_at=14e-6, end=30e-6):
-    generator = np.random.default_rng(11)
     frequency, vdd = 1e6, 1.8
-    step = end / 15000
-    time = np.arange(15001) * step
-    time[1:-1] += generator.uniform(-0.4, 0.4, 14999) * step
+    time = simulator_grid(end, int(end * frequency) * 48, edges=(2e-6, ready_at), seed=11)
     pd = vdd * np.clip((2e-6 + 1e-9 - time) / 1e-9, 0, 1)
     ready = vdd * np.clip((time - ready_at) / 1e-9 + 0.5, 0, 1)
     amplitude = np.where(time < ready_at + 1 / frequency, 0.97e-6, 1e-6)
@@ -190,7 +195,7 @@ def exponential_settle(start, tau, final, end, tolerance):
 @pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
 def test_settle_takes_worst(order):
     start, end = 1e-6, 40e-6
-    time = np.linspace(0, end, 40001)
+    time = np.linspace(0, end, 1001)
     signals = {"fast": exponential(time, start, 1e-6, 5e-6),
                "slow": exponential(time, start, 3e-6, 0.9)}
     expected = exponential_settle(start, 3e-6, 0.9, end, 0.05)
@@ -204,7 +209,7 @@ def test_settle_takes_worst(order):
 
 
 def test_settle_tolerance_option():
-    time = np.linspace(0, 40e-6, 40001)
+    time = np.linspace(0, 40e-6, 1001)
     path = write_case("settle_tolerance.txt", {"time": time,
                                                "v(vcm)": exponential(time, 0, 2e-6, 0.95)})
     result, figures = run_meas("settle", path, "--t0", 0, "--tol", 0.01)
