@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .data import MeasError, column, read_table
-from .figures import bandpass, phase_margin, thd, wake, worst_settle
+from .figures import bandpass, phase_margin, rejection, thd, wake, worst_settle
 
 
 def run_ac(arguments):
@@ -13,7 +13,11 @@ def run_ac(arguments):
     gain = column(table, "hr", arguments.file) + 1j * column(table, "hi", arguments.file)
     f0, q, gain_db = bandpass(frequency, gain)
     prefix = arguments.prefix
-    return [(prefix + "f0_khz", f0 / 1e3), (prefix + "q", q), (prefix + "gain_db", gain_db)]
+    figures = [(prefix + "f0_khz", f0 / 1e3), (prefix + "q", q), (prefix + "gain_db", gain_db)]
+    if arguments.reject:
+        figures.append((prefix + f"rej{arguments.reject:g}_db",
+                        rejection(frequency, gain, f0, arguments.reject)))
+    return figures
 
 
 def run_thd(arguments):
@@ -55,6 +59,8 @@ def parser():
     ac = commands.add_parser("ac", help="f0, Q and peak gain of a bandpass (frequency hr hi)")
     ac.add_argument("file")
     ac.add_argument("--prefix", default="")
+    ac.add_argument("--reject", type=float, default=0,
+                    help="also print the rejection at this multiple of f0 (dB below the peak)")
     ac.set_defaults(run=run_ac)
 
     distortion = commands.add_parser("thd", help="THD of the last whole periods (time iout)")

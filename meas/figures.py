@@ -56,6 +56,20 @@ def bandpass(frequency, gain):
     return f0, q, gain_db
 
 
+def rejection(frequency, gain, f0, ratio=5.0):
+    """Gain at f0 over the gain at ratio times f0, in dB, interpolated on log f."""
+    check_scale(frequency, "frequency", positive=True)
+    if f0 <= 0 or ratio <= 0:
+        raise MeasError("f0 and the frequency ratio must be positive")
+    log_frequency = np.log10(frequency)
+    points = np.log10([f0, ratio * f0])
+    if points.min() < log_frequency[0] or points.max() > log_frequency[-1]:
+        raise MeasError(f"the sweep does not reach {ratio:g} f0, rejection is undefined")
+    magnitude_db = 20 * np.log10(np.maximum(np.abs(gain), 1e-300))
+    at_f0, beyond = np.interp(points, log_frequency, magnitude_db)
+    return at_f0 - beyond
+
+
 def edge(distance, log_frequency):
     """First point, going away from the peak, where distance passes 1, interpolated on log f."""
     beyond = np.nonzero(distance > 1)[0]

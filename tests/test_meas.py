@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from meas.data import MeasError, read_table  # noqa: E402
-from meas.figures import bandpass, phase_margin, thd, wake, worst_settle  # noqa: E402
+from meas.figures import bandpass, phase_margin, rejection, thd, wake, worst_settle  # noqa: E402
 
 
 # HELPERS
@@ -117,6 +117,29 @@ def test_ac_peak_outside_sweep_fails():
     frequency = log_sweep(1e4, 1e5)
     with pytest.raises(MeasError, match="end of the sweep"):
         bandpass(frequency, biquad(frequency, 1e6, 1.0))
+
+
+@pytest.mark.parametrize("q", [0.5, 1.0, 2.0])
+def test_rejection_of_biquad(q):
+    frequency = log_sweep()
+    # |H(f0)| / |H(5 f0)| of a second-order bandpass
+    expected = 20 * np.log10(np.hypot(24, 5 / q) / (5 / q))
+    assert rejection(frequency, biquad(frequency, 1e6, q, 0.7), 1e6) == pytest.approx(expected, abs=0.05)
+
+
+def test_rejection_cli_and_sweep_end():
+    frequency = log_sweep(1e4, 4e6)
+    response = biquad(frequency, 1e6, 1.0)
+    with pytest.raises(MeasError, match="does not reach"):
+        rejection(frequency, response, 1e6)
+    frequency = log_sweep()
+    response = biquad(frequency, 500e3, 1.0, 2.0)
+    path = write_case("ac_rejection.txt", {"frequency": frequency, "hr": response.real,
+                                           "hi": response.imag})
+    result, figures = run_meas("ac", path, "--reject", 5)
+    assert result.returncode == 0, result.stderr
+    assert figures["rej5_db"] == pytest.approx(13.80, abs=0.05)
+    assert figures["f0_khz"] == pytest.approx(500, rel=0.005)
 
 
 # THD
