@@ -2,7 +2,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq netlists sim test pytest signoff clean
+.PHONY: all build gmid seq netlists sim test pytest signoff crossings clean
 
 all: build
 
@@ -42,6 +42,21 @@ sim: build
 	signoff sim signoff/kulbiquad.toml ac --corner tt
 	signoff sim signoff/kulbiquad.toml thd --corner tt
 	signoff sim signoff/kulbiquad.toml power --corner tt
+
+# CROSSINGS, OUTSIDE CI
+# Each block's short bench once at every crossing of the ranges. The logs are
+# read into doc/crossings.rst, failures too.
+CROSSING_BENCHES := ac span idac stab startup pd
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_vdd ss_low_rc ff_high_rc
+crossings: build
+	mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSING_CORNERS); do \
+	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner \
+	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: exit $$?" >> build/crossings/$$bench.$$corner.log; \
+	    done ) & \
+	done; wait
+	@cat build/crossings/*.log | grep -E "^(row|[a-z_]+ [a-z_]+:)" || true
 
 # CI
 test: build pytest signoff
