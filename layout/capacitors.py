@@ -38,7 +38,7 @@ STRAPS = "BABAB"
 
 
 def snap(value):
-    return round(value / 0.005) * 0.005
+    return round(round(value / 0.005) * 0.005, 3)
 
 
 def box(cell, layer, x0, y0, x1, y1):
