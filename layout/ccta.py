@@ -1,0 +1,256 @@
+import re
+import sys
+from collections import defaultdict
+from dataclasses import dataclass
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices as dev  # noqa: E402
+from devices import MET1, MET2, MET3, VIA1, VIA2, NM, centred, rect  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# PLACEMENT
+# Rows from the bottom up. Devices in brackets abut on shared guard-ring bars; every
+# other device stands alone. A row holds either p-tap or n-well rings, never both.
+OTA_ROW = ("[XMTD1 XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C XMT2D XMT1D"
+           " XMT1E XMT2E XMT2F XMT1F XMT1G XMT2G XMT2H XMT1H XMTD2]"
+           " [XMT3A XMT4A XMT4B XMT3B] XRT XMK1")
+
+ROWS = {
+    "ccta1": [
+        OTA_ROW,
+        "[XMSA XMP1A XMP1B XMSB] XMSC XMP2 XMP7 XME1 XME2 XME7 XME8 XME5 XME9 XME10 XMP6",
+        "XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XME6 XMI1N XMG1N XMG2N XMI2N XMI3N XRC",
+        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XME0 XME3 XME4 XMB6 XMB12 XMP8"
+        " XMI1P XMG1P XMG2P XMI2P XMI3P",
+        "XCC",
+    ],
+    "ccta2": [
+        OTA_ROW,
+        "[XMN1A1 XMN2A1 XMP1A XMSA XMSB XMP1B XMN2A2 XMN1A2]"
+        " XMSC XMP2 XMN1B XMN2B XMP7 XME1 XME2 XME7 XME8",
+        "XME5 XME9 XME10 XMP6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XME6 XMI1N XMI3N XRC",
+        "[XMN1C1 XMN2C1 XMN2C2 XMN1C2] XMN1D XMN2D",
+        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XME0 XME3 XME4 XMB6 XMB12 XMP8 XMI1P XMI3P",
+        "XCC",
+    ],
+}
+
+# WIRING, in nm
+SHARED_BAR = 170       # tap width that two abutting rings share
+GROUP_GAP = 600        # between p-tap rings
+WELL_GAP = 1300        # between n-wells that do not share a bar, nwell.2a
+RAIL_REACH = 300       # rail past the group's first ring, where the tie lands
+TRACK = 400
+TRACK_PITCH = 800
+CHANNEL_EDGE = 500     # row outline to the nearest track edge
+TRUNK = 300
+TRUNK_PITCH = 800
+STUB = 260
+CORRIDOR_GAP = 2000    # last trunk to the leftmost device
+PORT_LENGTH = 500
+
+PAD1 = (260, 320)      # met1 and met2 around a via1
+PAD2 = (280, 370)      # met2 around a via2 on a stub
+TRUNK_PAD2 = (300, 370)
+CUT1 = 150
+CUT2 = 200
+
+
+def parse_row(text):
+    groups = []
+    for bracket, single in re.findall(r"\[([^\]]*)\]|(\S+)", text):
+        groups.append(bracket.split() if bracket else [single])
+    return groups
+
+
+@dataclass
+class Stub:
+    net: str
+    x: int
+    y: int
+    up: bool
+    met1: bool
+
+
+class Region:
+    def __init__(self, kind, library):
+        self.kind = kind
+        self.ports, instances = dev.read_subckt(ROOT / "spice" / f"{kind}.spice", kind)
+        self.instances = {instance.name: instance for instance in instances}
+        self.devices = dev.load(instances, library)
+        self.cell = gdstk.Cell(kind)
+        library.add(self.cell)
+        self.rows = [parse_row(text) for text in ROWS[kind]]
+        names = [name for row in self.rows for group in row for name in group]
+        missing = set(self.instances) - set(names)
+        unknown = set(names) - set(self.instances)
+        if missing or unknown or len(names) != len(set(names)):
+            raise ValueError(f"{kind} rows: missing {sorted(missing)}, unknown {sorted(unknown)}")
+
+    def device(self, name):
+        return self.devices[dev.size_of(self.instances[name])]
+
+    # ROWS
+    def place_row(self, groups):
+        """Offsets of each device in a row whose outlines start at x = 0 and share a
+        bottom edge at y = 0, and the row's own tie stubs and rails."""
+        placed, rails, cursor = [], [], 0
+        for group in groups:
+            offsets, tap_end = [], None
+            for name in group:
+                device = self.device(name)
+                if tap_end is None:
+                    dx = -device.box[0]
+                else:
+                    dx = tap_end - SHARED_BAR - device.tap[0]
+                offsets.append(dx)
+                if device.tap is not None:
+                    tap_end = device.tap[1] + dx
+            left = min(self.device(name).box[0] + dx for name, dx in zip(group, offsets))
+            shift = cursor - left
+            right = cursor
+            for name, dx in zip(group, offsets):
+                device = self.device(name)
+                x, y = dx + shift, -device.box[1]
+                placed.append((name, x, y))
+                right = max(right, device.box[2] + x)
+            first = self.device(group[0])
+            if first.rail is not None:
+                bars = [(self.device(name).rail, x, y) for name, x, y in placed[-len(group):]]
+                levels = {(bar[1] + y, bar[3] + y) for bar, x, y in bars}
+                if len(levels) != 1:
+                    raise ValueError(f"{self.kind}: ring bars of {group} are not level")
+                (y0, y1), = levels
+                x0 = min(bar[0] + x for bar, x, y in bars) - RAIL_REACH
+                x1 = max(bar[2] + x for bar, x, y in bars)
+                body = self.instances[group[0]].nodes[first.body]
+                rails.append((body, x0, y0, x1, y1))
+            well = first.size[0].startswith("sky130_fd_pr__pfet")
+            cursor = right + (WELL_GAP if well else GROUP_GAP)
+        return placed, rails, cursor
+
+    def build(self):
+        rows = []
+        for groups in self.rows:
+            placed, rails, width = self.place_row(groups)
+            height = max(self.device(name).box[3] - self.device(name).box[1] for name, _, _ in placed)
+            stubs = []
+            for name, x, y in placed:
+                instance = self.instances[name]
+                for pad in self.device(name).pads:
+                    stubs.append(Stub(instance.nodes[pad.terminal], pad.x + x, pad.y + y, pad.up, pad.met1))
+            for body, x0, y0, x1, y1 in rails:
+                stubs.append(Stub(body, x0 + PAD1[0] // 2, (y0 + y1) // 2, False, True))
+            rows.append(dict(placed=placed, rails=rails, width=width, height=height, stubs=stubs))
+
+        # Channel k lies below row k. Its lower half takes the up stubs of row k - 1,
+        # its upper half the down stubs of row k, so no two stubs ever meet head on.
+        halves = []
+        for index in range(len(rows) + 1):
+            below = rows[index - 1]["stubs"] if index > 0 else []
+            above = rows[index]["stubs"] if index < len(rows) else []
+            halves.append(sorted({s.net for s in below if s.up}))
+            halves.append(sorted({s.net for s in above if not s.up}))
+
+        # VERTICAL PLAN
+        y = 0
+        half_y, row_y = [], []
+        for index in range(len(rows) + 1):
+            for half in (2 * index, 2 * index + 1):
+                half_y.append(y)
+                y += 2 * CHANNEL_EDGE + len(halves[half]) * TRACK_PITCH
+            if index < len(rows):
+                row_y.append(y)
+                y += rows[index]["height"]
+        top = y
+
+        def track_y(half, net):
+            return half_y[half] + CHANNEL_EDGE + halves[half].index(net) * TRACK_PITCH + TRACK_PITCH // 2
+
+        # TRACKS
+        spans = defaultdict(list)      # net: [half, x0, x1]
+        for index, row in enumerate(rows):
+            for stub in row["stubs"]:
+                half = 2 * index + 2 if stub.up else 2 * index + 1
+                spans[(stub.net, half)].append(stub.x)
+        trunked = sorted({net for net, _ in spans if sum(1 for n, _ in spans if n == net) > 1}
+                         | set(self.ports))
+        trunk_x = {net: -CORRIDOR_GAP - (len(trunked) - 1 - k) * TRUNK_PITCH
+                   for k, net in enumerate(trunked)}
+
+        cell = self.cell
+        for index, row in enumerate(rows):
+            base = row_y[index]
+            for name, x, y0 in row["placed"]:
+                device = self.device(name)
+                cell.add(gdstk.Reference(device.cell, (x / NM, (y0 + base) / NM)))
+                for layer, a, b, c, d in device.extra:
+                    rect(cell, layer, a + x, b + y0 + base, c + x, d + y0 + base)
+            for body, x0, y0, x1, y1 in row["rails"]:
+                rect(cell, MET1, x0, y0 + base, x1, y1 + base)
+            for stub in row["stubs"]:
+                half = 2 * index + 2 if stub.up else 2 * index + 1
+                ty = track_y(half, stub.net)
+                sy = stub.y + base
+                if stub.met1:
+                    centred(cell, MET1, stub.x, sy, *PAD1)
+                    centred(cell, VIA1, stub.x, sy, CUT1, CUT1)
+                    centred(cell, MET2, stub.x, sy, *PAD1)
+                rect(cell, MET2, stub.x - STUB // 2, sy, stub.x + STUB // 2, ty)
+                centred(cell, MET2, stub.x, ty, *PAD2)
+                centred(cell, VIA2, stub.x, ty, CUT2, CUT2)
+
+        reach = defaultdict(list)
+        for (net, half), xs in spans.items():
+            ty = track_y(half, net)
+            x0, x1 = min(xs), max(xs)
+            if net in trunk_x:
+                x0 = min(x0, trunk_x[net])
+                reach[net].append(ty)
+                centred(cell, MET2, trunk_x[net], ty, *TRUNK_PAD2)
+                centred(cell, VIA2, trunk_x[net], ty, CUT2, CUT2)
+            rect(cell, MET3, x0 - TRACK // 2, ty - TRACK // 2, x1 + TRACK // 2, ty + TRACK // 2)
+
+        # TRUNKS AND PORTS
+        bottom = -PORT_LENGTH
+        self.port_boxes = {}
+        for net, x in trunk_x.items():
+            levels = reach[net]
+            y0 = min(levels) - TRUNK_PAD2[1] // 2
+            y1 = max(levels) + TRUNK_PAD2[1] // 2
+            if net in self.ports:
+                y0 = bottom
+                self.port_boxes[net] = (MET2, (x - TRUNK // 2, bottom, x + TRUNK // 2, bottom + PORT_LENGTH))
+            rect(cell, MET2, x - TRUNK // 2, y0, x + TRUNK // 2, y1)
+        self.size = (min(trunk_x.values()) - TRUNK, bottom, max(r["width"] for r in rows), top)
+        return cell
+
+
+def draw(kind, library):
+    """Draw ccta1 or ccta2. Returns the cell and each port's (layer, (x0, y0, x1, y1))
+    in um, on the cell's bottom edge."""
+    region = Region(kind, library)
+    cell = region.build()
+    ports = {net: (layer, tuple(v / NM for v in box)) for net, (layer, box) in region.port_boxes.items()}
+    return cell, ports
+
+
+def label(cell, ports):
+    for net, (layer, (x0, y0, x1, y1)) in ports.items():
+        cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer[0], texttype=5))
+
+
+if __name__ == "__main__":
+    out = ROOT / "build" / "gds"
+    out.mkdir(parents=True, exist_ok=True)
+    for kind in sys.argv[1:] or ["ccta1", "ccta2"]:
+        library = gdstk.Library("kulbiquad", unit=1e-6, precision=1e-9)
+        cell, ports = draw(kind, library)
+        label(cell, ports)
+        library.write_gds(str(out / f"{kind}.gds"))
