@@ -20,6 +20,7 @@ WIRE = 0.8
 MARGIN = 1.3           # outer capm edge to the cell edge, holds the VSS strips
 STRIP = 0.8
 TAB = 2.0
+BAND = 1.2             # met4 contact bands on every top plate
 CUT = 0.2
 CUT_PITCH = 0.4
 
@@ -44,6 +45,11 @@ def snap(value):
 def box(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
                              layer=layer[0], datatype=layer[1]))
+
+
+def inside(polygon, x0, y0, x1, y1):
+    (a, b), (c, d) = polygon.bounding_box()
+    return a >= x0 - 1e-6 and b >= y0 - 1e-6 and c <= x1 + 1e-6 and d <= y1 + 1e-6
 
 
 def cuts(cell, x0, y0, x1, y1, inset=0.15):
@@ -77,11 +83,14 @@ def generate_unit():
 
 
 def unit_cell(library):
-    """Copy the capm, its via3 cuts and the met4 top plate of a generated unit, with
-    the capm's lower-left corner at the origin.
+    """Copy the capm of a generated unit, with its lower-left corner at the origin, and
+    contact its top plate through two met4 bands, along its top and bottom edges.
 
-    The generator's own met3 and bottom-plate contact are dropped, because every unit
-    sits on one met3 sheet that is VSS."""
+    The generator's met4 covers the whole plate, and Magic counts that met4 over met3 as
+    54 fF of wiring on every unit (4 % of C1 and C2), because it does not see the capm
+    that screens them. With the bands it counts 11 fF. The generator's met3 and
+    bottom-plate contact are dropped too, because every unit sits on one met3 sheet
+    that is VSS."""
     raw = gdstk.read_gds(str(generate_unit())).top_level()[0]
 
     def on(layer):
@@ -91,19 +100,20 @@ def unit_cell(library):
     (x0, y0), (x1, y1) = capm.bounding_box()
     assert abs(x1 - x0 - UNIT) < 1e-3 and abs(y1 - y0 - UNIT) < 1e-3
 
-    def inside(polygon):
-        (a, b), (c, d) = polygon.bounding_box()
-        return a >= x0 and b >= y0 and c <= x1 and d <= y1
+    plates = [p for p in on(MET4) if inside(p, x0, y0, x1, y1)]
+    assert len(plates) == 1
+    (px0, py0), (px1, py1) = plates[0].bounding_box()
+    bands = [(px0, py0, px1, py0 + BAND), (px0, py1 - BAND, px1, py1)]
 
     cell = gdstk.Cell("cap_array_unit")
-    for polygon in [capm] + [p for p in on(VIA3) if inside(p)] + [p for p in on(MET4) if inside(p)]:
-        cell.add(polygon.copy().translate(-x0, -y0))
+    cell.add(capm.copy().translate(-x0, -y0))
+    for band in bands:
+        box(cell, MET4, band[0] - x0, band[1] - y0, band[2] - x0, band[3] - y0)
+        for cut in on(VIA3):
+            if inside(cut, band[0] + 0.065, band[1] + 0.065, band[2] - 0.065, band[3] - 0.065):
+                cell.add(cut.copy().translate(-x0, -y0))
     library.add(cell)
-
-    plates = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == MET4]
-    assert len(plates) == 1
-    (px0, py0), _ = plates[0]
-    return cell, snap(px0)
+    return cell, snap(px0 - x0)
 
 
 # ARRAY
@@ -175,9 +185,9 @@ def draw(library, edge="top"):
         for column in range(GRID):
             x, y = columns[column], rows[row]
             if column == 0:
-                box(cell, MET4, STRIP / 2, y + UNIT / 2 - TAB / 2, x + inset, y + UNIT / 2 + TAB / 2)
+                box(cell, MET4, STRIP / 2, y + inset, x + inset, y + inset + BAND)
             elif column == GRID - 1:
-                box(cell, MET4, x + UNIT - inset, y + UNIT / 2 - TAB / 2, width - STRIP / 2, y + UNIT / 2 + TAB / 2)
+                box(cell, MET4, x + UNIT - inset, y + inset, width - STRIP / 2, y + inset + BAND)
             elif row == 0:
                 box(cell, MET4, x + UNIT / 2 - TAB / 2, STRIP / 2, x + UNIT / 2 + TAB / 2, y + inset)
             elif row == GRID - 1:
