@@ -2,11 +2,11 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq netlists sim test pytest signoff clean
+.PHONY: all build gmid seq netlists layout sim test pytest signoff clean
 
 all: build
 
-build: gmid seq netlists
+build: gmid seq netlists layout
 
 # SIZING TABLES
 gmid: build/gmid/.done
@@ -36,6 +36,11 @@ netlists:
 	mkdir -p build/netlists
 	$(PYTHON) tools/gen_idac.py build/netlists/idac.spice
 	cmp build/netlists/idac.spice spice/idac.spice
+
+# CORE LAYOUT
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) layout/core.py
 
 # MAIN JOB: the whole circuit at the 1 MHz, Q = 1 code, typical corner
 sim: build
