@@ -24,10 +24,9 @@ ROWS = {
         OTA_ROW,
         "[XMSA XMP1A XMP1B XMSB] XMSC XMP2 XMP7 XME1 XME2 XME7 XME8 XME5 XME9 XME10 XMP6",
         "XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XME6 XMI1N XMG1N XMG2N XMI2N XMI3N XRC",
-        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2 XCC",
         "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XME0 XME3 XME4 XMB6 XMB12 XMP8"
         " XMI1P XMG1P XMG2P XMI2P XMI3P",
-        "XCC",
     ],
     "ccta2": [
         OTA_ROW,
@@ -35,9 +34,8 @@ ROWS = {
         " XMSC XMP2 XMN1B XMN2B XMP7 XME1 XME2 XME7 XME8",
         "XME5 XME9 XME10 XMP6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XME6 XMI1N XMI3N XRC",
         "[XMN1C1 XMN2C1 XMN2C2 XMN1C2] XMN1D XMN2D",
-        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2 XCC",
         "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XME0 XME3 XME4 XMB6 XMB12 XMP8 XMI1P XMI3P",
-        "XCC",
     ],
 }
 
@@ -52,6 +50,7 @@ CHANNEL_EDGE = 500     # row outline to the nearest track edge
 TRUNK = 300
 TRUNK_PITCH = 800
 STUB = 260
+STUB_CLEARANCE = 700   # stubs of two nets closer than this may not overlap in y
 CORRIDOR_GAP = 2000    # last trunk to the leftmost device
 PORT_LENGTH = 500
 
@@ -76,6 +75,37 @@ class Stub:
     y: int
     up: bool
     met1: bool
+
+
+def stacking(ups, downs):
+    """One track order for a channel, bottom up, or None if the stubs forbid it."""
+    nets = {s.net for s in ups} | {s.net for s in downs}
+    above = defaultdict(set)
+    for up in ups:
+        for down in downs:
+            if up.net != down.net and abs(up.x - down.x) < STUB_CLEARANCE:
+                above[up.net].add(down.net)
+    below = defaultdict(int)
+    for net in above:
+        for other in above[net]:
+            below[other] += 1
+
+    # Up-only nets low and down-only nets high keep the stubs short.
+    up_nets, down_nets = {s.net for s in ups}, {s.net for s in downs}
+
+    def rank(net):
+        return (net not in up_nets) + (net in down_nets), net
+
+    order, ready = [], sorted((net for net in nets if below[net] == 0), key=rank)
+    while ready:
+        net = ready.pop(0)
+        order.append(net)
+        for other in above[net]:
+            below[other] -= 1
+            if below[other] == 0:
+                ready.append(other)
+        ready.sort(key=rank)
+    return order if len(order) == len(nets) else None
 
 
 class Region:
@@ -149,38 +179,46 @@ class Region:
                 stubs.append(Stub(body, x0 + PAD1[0] // 2, (y0 + y1) // 2, False, True))
             rows.append(dict(placed=placed, rails=rails, width=width, height=height, stubs=stubs))
 
-        # Channel k lies below row k. Its lower half takes the up stubs of row k - 1,
-        # its upper half the down stubs of row k, so no two stubs ever meet head on.
-        halves = []
+        # Channel k lies below row k and takes the up stubs of row k - 1 and the down
+        # stubs of row k. Where an up stub and a down stub of two nets would meet, the
+        # up stub's track must lie lower; if those orders form a loop, the channel is
+        # split in two bands, up stubs below and down stubs above.
+        bands = []                     # per channel, lists of nets from the bottom up
         for index in range(len(rows) + 1):
-            below = rows[index - 1]["stubs"] if index > 0 else []
-            above = rows[index]["stubs"] if index < len(rows) else []
-            halves.append(sorted({s.net for s in below if s.up}))
-            halves.append(sorted({s.net for s in above if not s.up}))
+            ups = [s for s in rows[index - 1]["stubs"] if s.up] if index > 0 else []
+            downs = [s for s in rows[index]["stubs"] if not s.up] if index < len(rows) else []
+            order = stacking(ups, downs)
+            if order is None:
+                bands.append([sorted({s.net for s in ups}), sorted({s.net for s in downs})])
+            else:
+                bands.append([order])
 
         # VERTICAL PLAN
         y = 0
-        half_y, row_y = [], []
+        lane_y, row_y = {}, []
         for index in range(len(rows) + 1):
-            for half in (2 * index, 2 * index + 1):
-                half_y.append(y)
-                y += 2 * CHANNEL_EDGE + len(halves[half]) * TRACK_PITCH
+            for band, nets in enumerate(bands[index]):
+                for k, net in enumerate(nets):
+                    lane_y[(index, band, net)] = y + CHANNEL_EDGE + k * TRACK_PITCH + TRACK_PITCH // 2
+                y += 2 * CHANNEL_EDGE + len(nets) * TRACK_PITCH
             if index < len(rows):
                 row_y.append(y)
                 y += rows[index]["height"]
-        top = y
 
-        def track_y(half, net):
-            return half_y[half] + CHANNEL_EDGE + halves[half].index(net) * TRACK_PITCH + TRACK_PITCH // 2
+        def lane(index, stub):
+            channel = index + 1 if stub.up else index
+            band = 0 if stub.up else len(bands[channel]) - 1
+            return (channel, band, stub.net)
 
         # TRACKS
-        spans = defaultdict(list)      # net: [half, x0, x1]
+        spans = defaultdict(list)
         for index, row in enumerate(rows):
             for stub in row["stubs"]:
-                half = 2 * index + 2 if stub.up else 2 * index + 1
-                spans[(stub.net, half)].append(stub.x)
-        trunked = sorted({net for net, _ in spans if sum(1 for n, _ in spans if n == net) > 1}
-                         | set(self.ports))
+                spans[lane(index, stub)].append(stub.x)
+        lanes = defaultdict(int)
+        for _, _, net in spans:
+            lanes[net] += 1
+        trunked = sorted({net for net, count in lanes.items() if count > 1} | set(self.ports))
         trunk_x = {net: -CORRIDOR_GAP - (len(trunked) - 1 - k) * TRUNK_PITCH
                    for k, net in enumerate(trunked)}
 
@@ -195,8 +233,7 @@ class Region:
             for body, x0, y0, x1, y1 in row["rails"]:
                 rect(cell, MET1, x0, y0 + base, x1, y1 + base)
             for stub in row["stubs"]:
-                half = 2 * index + 2 if stub.up else 2 * index + 1
-                ty = track_y(half, stub.net)
+                ty = lane_y[lane(index, stub)]
                 sy = stub.y + base
                 if stub.met1:
                     centred(cell, MET1, stub.x, sy, *PAD1)
@@ -207,8 +244,8 @@ class Region:
                 centred(cell, VIA2, stub.x, ty, CUT2, CUT2)
 
         reach = defaultdict(list)
-        for (net, half), xs in spans.items():
-            ty = track_y(half, net)
+        for key, xs in spans.items():
+            net, ty = key[2], lane_y[key]
             x0, x1 = min(xs), max(xs)
             if net in trunk_x:
                 x0 = min(x0, trunk_x[net])
@@ -228,7 +265,6 @@ class Region:
                 y0 = bottom
                 self.port_boxes[net] = (MET2, (x - TRUNK // 2, bottom, x + TRUNK // 2, bottom + PORT_LENGTH))
             rect(cell, MET2, x - TRUNK // 2, y0, x + TRUNK // 2, y1)
-        self.size = (min(trunk_x.values()) - TRUNK, bottom, max(r["width"] for r in rows), top)
         return cell
 
 
