@@ -58,8 +58,8 @@ def main():
     x += ARRAY_GAP - REGION_GAP
     array, array_pins = capacitors.draw(library, edge="bottom")
     (ax0, ay0), _ = array.bounding_box()
-    top.add(gdstk.Reference(array, ((x - nm(ax0)) / NM, -ay0)))
-    array_x = x - nm(ax0)
+    array_x, array_y = x - nm(ax0), -nm(ay0)
+    top.add(gdstk.Reference(array, (array_x / NM, array_y / NM)))
 
     # BOTTOM CHANNEL
     # Pins met by more than one conveyor port, or by the array, get a met3 track.
@@ -90,10 +90,10 @@ def main():
             top.add(gdstk.Label(net, (sx / NM, (bottom + 250) / NM), layer=MET2[0], texttype=5))
         rect(top, MET2, sx - STUB // 2, sy, sx + STUB // 2, end)
 
-    ca = array_pins["VSS"]
-    tab_x = array_x + nm(ca[0][0]) + 1000
+    (vss_x0, _), _ = array_pins["VSS"]
+    tab_x = array_x + nm(vss_x0) + 1000
     spans["VSS"].append(tab_x + VSS_TAB)
-    rect(top, MET3, tab_x, track["VSS"] - TRACK // 2, tab_x + VSS_TAB, 500)
+    rect(top, MET3, tab_x, track["VSS"] - TRACK // 2, tab_x + VSS_TAB, array_y + 500)
     for net in shared:
         rect(top, MET3, min(spans[net]) - TRACK // 2, track[net] - TRACK // 2,
              max(spans[net]) + TRACK // 2, track[net] + TRACK // 2)
@@ -101,8 +101,8 @@ def main():
     # ARRAY PINS
     for net in ("CA", "CB"):
         (a, b), (c, d) = array_pins[net]
-        top.add(gdstk.Label(net, ((array_x / NM + (a + c) / 2), (b + d) / 2 - ay0),
-                            layer=MET4[0], texttype=5))
+        position = ((array_x + nm((a + c) / 2)) / NM, (array_y + nm((b + d) / 2)) / NM)
+        top.add(gdstk.Label(net, position, layer=MET4[0], texttype=5))
         labelled.add(net)
 
     missing = set(pins) - labelled

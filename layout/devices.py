@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
