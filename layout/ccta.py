@@ -22,20 +22,19 @@ OTA_ROW = ("[XMTD1 XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C XMT2D XMT1D"
 ROWS = {
     "ccta1": [
         OTA_ROW,
-        "[XMSA XMP1A XMP1B XMSB] XMSC XMP2 XMP7 XME1 XME2 XME7 XME8 XME5 XME9 XME10 XMP6",
-        "XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XME6 XMI1N XMG1N XMG2N XMI2N XMI3N XRC",
-        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2 XCC",
-        "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XME0 XME3 XME4 XMB6 XMB12 XMP8"
-        " XMI1P XMG1P XMG2P XMI2P XMI3P",
+        "[XMSA XMP1A XMP1B XMSB] XME8 XME7 XME2 XME1 XME10 XME9 XME5 XMSC XMP2 XMP7 XMP6",
+        "XRC XME6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XMI1N XMG1N XMG2N XMI2N XMI3N",
+        "XCC XMX2 XMX1 XME3 XME4 XME0 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XMB6 XMB12 XMP8 XMI1P XMG1P XMG2P XMI2P XMI3P",
     ],
     "ccta2": [
         OTA_ROW,
         "[XMN1A1 XMN2A1 XMP1A XMSA XMSB XMP1B XMN2A2 XMN1A2]"
-        " XMSC XMP2 XMN1B XMN2B XMP7 XME1 XME2 XME7 XME8",
-        "XME5 XME9 XME10 XMP6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XME6 XMI1N XMI3N XRC",
-        "[XMN1C1 XMN2C1 XMN2C2 XMN1C2] XMN1D XMN2D",
-        "XMX1 XMX2 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2 XCC",
-        "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XME0 XME3 XME4 XMB6 XMB12 XMP8 XMI1P XMI3P",
+        " XME8 XME7 XME2 XME1 XMSC XMP2 XMN1B XMN2B XMP7",
+        "XRC XME6 XME10 XME9 XME5 XMP6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XMI1N XMI3N",
+        "[XMN1C1 XMN2C1 XMN2C2 XMN1C2] XME3 XME4 XME0 XMN1D XMN2D",
+        "XCC XMX2 XMX1 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XMB6 XMB12 XMP8 XMI1P XMI3P",
     ],
 }
 
@@ -54,11 +53,14 @@ STUB_CLEARANCE = 700   # stubs of two nets closer than this may not overlap in y
 CORRIDOR_GAP = 2000    # last trunk to the leftmost device
 PORT_LENGTH = 500
 
+QUIET = {"X", "XS", "ON", "G", "ED", "EB", "NCC", "EA", "ET", "NMS"}
+
 PAD1 = (260, 320)      # met1 and met2 around a via1
 PAD2 = (280, 370)      # met2 around a via2 on a stub
 TRUNK_PAD2 = (300, 370)
 CUT1 = 150
 CUT2 = 200
+VIA2_PITCH = 600
 
 
 def parse_row(text):
@@ -215,12 +217,26 @@ class Region:
         for index, row in enumerate(rows):
             for stub in row["stubs"]:
                 spans[lane(index, stub)].append(stub.x)
-        lanes = defaultdict(int)
-        for _, _, net in spans:
-            lanes[net] += 1
-        trunked = sorted({net for net, count in lanes.items() if count > 1} | set(self.ports))
-        trunk_x = {net: -CORRIDOR_GAP - (len(trunked) - 1 - k) * TRUNK_PITCH
-                   for k, net in enumerate(trunked)}
+        # CORRIDORS
+        # A net in more than one channel, or a port, gets a met2 trunk in the corridor
+        # on the side that keeps its tracks shortest. The X loop's nets take the trunks
+        # next to the rows, because their wiring sets the loop's phase margin.
+        lanes = defaultdict(list)
+        for key, xs in spans.items():
+            lanes[key[2]].append((min(xs), max(xs)))
+        right = max(row["width"] for row in rows)
+        trunked = {net for net, found in lanes.items() if len(found) > 1} | set(self.ports)
+        sides = {"left": [], "right": []}
+        for net in trunked:
+            left_cost = sum(x1 for x0, x1 in lanes[net])
+            right_cost = sum(right - x0 for x0, x1 in lanes[net])
+            sides["left" if left_cost <= right_cost else "right"].append(net)
+        trunk_x = {}
+        for side, nets in sides.items():
+            nets.sort(key=lambda net: (net not in QUIET, -len(lanes[net]), net))
+            for k, net in enumerate(nets):
+                offset = CORRIDOR_GAP + k * TRUNK_PITCH
+                trunk_x[net] = -offset if side == "left" else right + offset
 
         cell = self.cell
         for index, row in enumerate(rows):
@@ -241,14 +257,26 @@ class Region:
                     centred(cell, MET2, stub.x, sy, *PAD1)
                 rect(cell, MET2, stub.x - STUB // 2, sy, stub.x + STUB // 2, ty)
                 centred(cell, MET2, stub.x, ty, *PAD2)
-                centred(cell, VIA2, stub.x, ty, CUT2, CUT2)
+
+        # An up stub and a down stub of one net can land side by side on a merged
+        # channel's track. They then share one via2 and a met2 bridge, since two
+        # cuts that close would break via2.1a and via2.2.
+        for key, xs in spans.items():
+            ty = lane_y[key]
+            last = None
+            for x in sorted(xs):
+                if last is not None and x - last < VIA2_PITCH:
+                    rect(cell, MET2, last, ty - PAD2[1] // 2, x, ty + PAD2[1] // 2)
+                    continue
+                centred(cell, VIA2, x, ty, CUT2, CUT2)
+                last = x
 
         reach = defaultdict(list)
         for key, xs in spans.items():
             net, ty = key[2], lane_y[key]
             x0, x1 = min(xs), max(xs)
             if net in trunk_x:
-                x0 = min(x0, trunk_x[net])
+                x0, x1 = min(x0, trunk_x[net]), max(x1, trunk_x[net])
                 reach[net].append(ty)
                 centred(cell, MET2, trunk_x[net], ty, *TRUNK_PAD2)
                 centred(cell, VIA2, trunk_x[net], ty, CUT2, CUT2)
