@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # PLACEMENT
 # Rows from the bottom up. Devices in brackets abut on shared guard-ring bars; every
 # other device stands alone. A row holds either p-tap or n-well rings, never both.
+# The X stage's devices start each row, next to the left corridor.
 OTA_ROW = ("[XMTD1 XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C XMT2D XMT1D"
            " XMT1E XMT2E XMT2F XMT1F XMT1G XMT2G XMT2H XMT1H XMTD2]"
            " [XMT3A XMT4A XMT4B XMT3B] XRT XMK1")
@@ -22,18 +23,18 @@ OTA_ROW = ("[XMTD1 XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C XMT2D XMT1D"
 ROWS = {
     "ccta1": [
         OTA_ROW,
-        "[XMSA XMP1A XMP1B XMSB] XME8 XME7 XME2 XME1 XME10 XME9 XME5 XMSC XMP2 XMP7 XMP6",
+        "XME8 XME7 XME2 XME1 XMSC XME10 XME9 XME5 [XMSA XMP1A XMP1B XMSB] XMP2 XMP7 XMP6",
         "XRC XME6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XMI1N XMG1N XMG2N XMI2N XMI3N",
-        "XCC XMX2 XMX1 XME3 XME4 XME0 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XMX2 XME3 XME4 XME0 XCC XMX1 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
         "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XMB6 XMB12 XMP8 XMI1P XMG1P XMG2P XMI2P XMI3P",
     ],
     "ccta2": [
         OTA_ROW,
-        "[XMN1A1 XMN2A1 XMP1A XMSA XMSB XMP1B XMN2A2 XMN1A2]"
-        " XME8 XME7 XME2 XME1 XMSC XMP2 XMN1B XMN2B XMP7",
+        "XME8 XME7 XME2 XME1 XMSC [XMN1A1 XMN2A1 XMP1A XMSA XMSB XMP1B XMN2A2 XMN1A2]"
+        " XMP2 XMN1B XMN2B XMP7",
         "XRC XME6 XME10 XME9 XME5 XMP6 XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XMI1N XMI3N",
-        "[XMN1C1 XMN2C1 XMN2C2 XMN1C2] XME3 XME4 XME0 XMN1D XMN2D",
-        "XCC XMX2 XMX1 XMP3 XMP9 XMP4 XMP5 XMT5 XMT6 XMK2",
+        "XME3 XME4 XME0 XMT5 XMT6 [XMN1C1 XMN2C1 XMN2C2 XMN1C2] XMN1D XMN2D",
+        "XMX2 XCC XMX1 XMP3 XMP9 XMP4 XMP5 XMK2",
         "XMT0 XMP10 XMB5 XMB13 XMB7 XMB11 XMB6 XMB12 XMP8 XMI1P XMI3P",
     ],
 }
@@ -54,6 +55,7 @@ CORRIDOR_GAP = 2000    # last trunk to the leftmost device
 PORT_LENGTH = 500
 
 QUIET = {"X", "XS", "ON", "G", "ED", "EB", "NCC", "EA", "ET", "NMS"}
+SUPPLY = {"VDD", "VSS"}
 
 PAD1 = (260, 320)      # met1 and met2 around a via1
 PAD2 = (280, 370)      # met2 around a via2 on a stub
@@ -77,6 +79,19 @@ class Stub:
     y: int
     up: bool
     met1: bool
+
+
+def spaced(nets):
+    """Slot of each track or trunk in order. The X loop's nets keep an empty slot
+    to every neighbour but a supply: a few fF from the sense gate G onto the
+    cascode bias VCN alone cost ccta2's X loop 2 deg at ff_hot."""
+    slots, slot = [], 0
+    for k, net in enumerate(nets):
+        if k and (net in QUIET or nets[k - 1] in QUIET) and not {net, nets[k - 1]} & SUPPLY:
+            slot += 1
+        slots.append(slot)
+        slot += 1
+    return slots
 
 
 def stacking(ups, downs):
@@ -200,9 +215,10 @@ class Region:
         lane_y, row_y = {}, []
         for index in range(len(rows) + 1):
             for band, nets in enumerate(bands[index]):
-                for k, net in enumerate(nets):
+                slots = spaced(nets)
+                for k, net in zip(slots, nets):
                     lane_y[(index, band, net)] = y + CHANNEL_EDGE + k * TRACK_PITCH + TRACK_PITCH // 2
-                y += 2 * CHANNEL_EDGE + len(nets) * TRACK_PITCH
+                y += 2 * CHANNEL_EDGE + (slots[-1] + 1 if nets else 0) * TRACK_PITCH
             if index < len(rows):
                 row_y.append(y)
                 y += rows[index]["height"]
@@ -234,7 +250,7 @@ class Region:
         trunk_x = {}
         for side, nets in sides.items():
             nets.sort(key=lambda net: (net not in QUIET, -len(lanes[net]), net))
-            for k, net in enumerate(nets):
+            for k, net in zip(spaced(nets), nets):
                 offset = CORRIDOR_GAP + k * TRUNK_PITCH
                 trunk_x[net] = -offset if side == "left" else right + offset
 
