@@ -51,10 +51,10 @@ TRUNK = 300
 TRUNK_PITCH = 800
 STUB = 260
 STUB_CLEARANCE = 700   # stubs of two nets closer than this may not overlap in y
-CORRIDOR_GAP = 2000    # last trunk to the leftmost device
+CORRIDOR_GAP = 2000    # row ends to the nearest trunk
 PORT_LENGTH = 500
 
-QUIET = {"X", "XS", "ON", "G", "ED", "EB", "NCC", "EA", "ET", "NMS"}
+QUIET = {"X", "XS", "ON", "G", "ED", "EB", "NCC", "EA", "ET", "NMS"}   # X loop nets
 SUPPLY = {"VDD", "VSS"}
 
 PAD1 = (260, 320)      # met1 and met2 around a via1
@@ -83,8 +83,9 @@ class Stub:
 
 def spaced(nets):
     """Slot of each track or trunk in order. The X loop's nets keep an empty slot
-    to every neighbour but a supply: a few fF from the sense gate G onto the
-    cascode bias VCN alone cost ccta2's X loop 2 deg at ff_hot."""
+    to every neighbour but a supply, because 7 fF from the sense gate G onto the
+    cascode bias VCN alone cost ccta2's X loop 2 deg of phase margin at ff_hot.
+    A grounded shield in that slot was tried and lost more to the added load."""
     slots, slot = [], 0
     for k, net in enumerate(nets):
         if k and (net in QUIET or nets[k - 1] in QUIET) and not {net, nets[k - 1]} & SUPPLY:
