@@ -210,14 +210,18 @@ def phase_margin(frequency, loop, name="loop"):
     """Phase margin (deg) of a negative-feedback loop gain T, 180 when |T| < 1 everywhere."""
     check_scale(frequency, "frequency", positive=True)
     magnitude = np.abs(loop)
-    dc = loop[0].real
-    if dc < 0 or abs(loop[0]) < 1:
-        print(f"meas: {name}: DC loop gain is {dc:.4g}"
-              f"{', negative' if dc < 0 else ', below 1'}", file=sys.stderr)
+
+    # An integrating loop starts near -90 deg with a real part of either sign, so
+    # the sign of the low-frequency gain is read from its phase, not its real part.
+    start = np.degrees(np.angle(loop[0]))
+    inverted = abs(start) > 135
+    if inverted or magnitude[0] < 1:
+        print(f"meas: {name}: low-frequency loop gain is {magnitude[0]:.4g} at {start:.0f} deg"
+              f"{', negative' if inverted else ', below 1'}", file=sys.stderr)
         if np.all(magnitude < 1):
             return 180.0
-        raise MeasError(f"{name}: DC loop gain is {dc:.4g} but |T| reaches 1, "
-                        "phase margin is undefined")
+        raise MeasError(f"{name}: low-frequency loop gain is {magnitude[0]:.4g} at {start:.0f} deg "
+                        "but |T| reaches 1, phase margin is undefined")
     if np.all(magnitude < 1):
         return 180.0
 

@@ -273,6 +273,22 @@ def test_stab_takes_least_margin(reverse):
     assert figures == {"pm_deg": pytest.approx(min(margins), abs=0.3)}
 
 
+def test_stab_integrating_loop():
+    # An integrator with a second pole has a negative real part at every frequency.
+    frequency = log_sweep(1e3, 1e9, 50)
+    s = 2j * np.pi * frequency
+    unity, second = 20e6, 40e6
+    loop = 2 * np.pi * unity / s / (1 + s / (2 * np.pi * second))
+    assert loop[0].real < 0
+    low, high = 1e6, 1e9
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        value = 2 * np.pi * unity / (2j * np.pi * middle) / (1 + 1j * middle / second)
+        low, high = (middle, high) if abs(value) > 1 else (low, middle)
+    expected = 90 - np.degrees(np.arctan(low / second))
+    assert phase_margin(frequency, loop) == pytest.approx(expected, abs=0.3)
+
+
 def test_stab_weak_and_inverted_loops(capsys):
     frequency = log_sweep(1, 1e9, 50)
     assert phase_margin(frequency, two_pole_loop(frequency, 0.5, 1e3, 1e6)) == 180
