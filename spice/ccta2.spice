@@ -40,8 +40,8 @@ XME3 ED ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 p
 XME4 G ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror load
 XME5 ET VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA tail, twice ccta1 because four copies load the gate node
 XME6 G PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the sense gate off
-XRC X NCC VSS sky130_fd_pr__res_high_po_0p35 l=1 ; damping resistor, short so the X node sees little of it above crossover
-XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; compensation into the cascode source, 0.29 pF puts the X loop crossover near 30 MHz
+XRC X NCC VSS sky130_fd_pr__res_high_po_0p35 l=4 ; damping resistor, its zero adds phase near the crossover
+XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; compensation into the cascode source, 0.45 pF keeps 60 deg after extraction with the crossover near 20 MHz
 
 * INVERTED COPIES
 XMN1A1 N1A G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 12.5 um2 copy, finger 1 of 2, sets the output offset with its twin; L = 2.5 keeps the gate-node pole up
@@ -66,7 +66,11 @@ XMP3 P3 PD PS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 
 XMP9 PD VCP P3 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode, diode drain at the copy voltage
 XMP4 P4 PD PS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; inversion copy
 XMP5 ZP VCP P4 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode
-XMP6 P6 VBN VSS VSS sky130_fd_pr__nfet_01v8 W=6.15 L=4 ad=1.784 as=1.784 pd=12.88 ps=12.88 ; 8 uA cancel sink
+XMP6A P6 RD VSS VSS sky130_fd_pr__nfet_01v8 W=3.075 L=4 ad=0.892 as=0.892 pd=6.73 ps=6.73 ; cancel sink, two units of the replica diode, so it follows the PMOS bias it cancels
+XMP6B P6 RD VSS VSS sky130_fd_pr__nfet_01v8 W=3.075 L=4 ad=0.892 as=0.892 pd=6.73 ps=6.73 ; second unit
+XMP11 RS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; half of the class-A bias source, same L
+XMP12 RD VCP RS VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, as on the bias source
+XMP13 RD RD VSS VSS sky130_fd_pr__nfet_01v8 W=3.075 L=4 ad=0.892 as=0.892 pd=6.73 ps=6.73 ; replica diode for the cancel sink
 XMP7 ZP VCN P6 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
 XMP8 PD PDAB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the inversion mirror off
 
@@ -101,7 +105,7 @@ XMT5 TD TD TV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 p
 XMT6 ON TD TV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror load, small for a high mirror pole
 
 * WAKE CLAMP
-XMK1 ZP CLAMP Y VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt so it conducts at ss_cold
-XMK2 ZP CLAMPB Y VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt so it conducts at ss_cold
+XMK1 ZP CLAMP Y VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard VT and long, an off lvt clamp is about 140 kOhm at ff and 85 C
+XMK2 ZP CLAMPB Y VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; standard VT and long for the same reason, with the NMOS it still settles A and B well within the clamp time
 
 .ends ccta2
