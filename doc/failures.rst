@@ -156,6 +156,52 @@ Same draw for every seed
    The corner header's `.option seed=1` wins over a deck's own seed, so
    30 seeds gave one draw. Mismatch runs take the seed from the header only.
 
+Slow X loops
+   Both X loops crossed over at 7 to 11 MHz with about 20 dB of loop gain at
+   1 MHz, so the BP response flattened above f0 (10.8 dB of rejection at 5 f0
+   at tt, 9.6 dB at ff_hot) and BR reached +1.48 dB at 3 f0 at ff_hot (stab
+   deck with the conveyor sizes varied, BR mode, landed sizes). Halving the
+   compensation capacitor alone gave 12 to 18 MHz with 37 deg on X2. The
+   limiting pole was the sense gate node, which carried four 25 um2 gates in
+   ccta2. With the sense device and every copy at L = 2.5 the same runs
+   showed 99 deg on X2 at 8 MHz, so the compensation could shrink.
+
+Feedforward through the compensation capacitor
+   With the smaller capacitor and a doubled error-amplifier tail, the loop gain
+   flattened near 0 dB between 20 and 100 MHz and crossed again at 130 to
+   170 MHz with no margin at ss_cold (same runs). The capacitor carries the
+   pair's signal from the cascode source straight to X, at a level set by the
+   pair's gm over the cascode's. The cascodes of ccta2 now carry 10 uA more
+   each, and the wider mirror loads keep them out of triode at ss_cold, where
+   the 2 um loads had dropped ED to 0.39 V.
+
+X2 margin lost to the drawn core
+   Tuned on the schematic for 28 to 36 MHz with 61 to 76 deg, the X2 loop kept
+   only 36 deg at ff_hot once the core was drawn (extracted core, same runs).
+   The extraction puts about 117 fF on the joined X2, XS2 and ON2 nets, 25 fF
+   of it between the drain and source strips of the 24 um pair fingers. The
+   compensation was retuned on the extracted core (0.45 pF and 4 um of
+   resistor in ccta2, 0.24 pF in ccta1). The extracted X loops now cross at 16
+   to 29 MHz with at least 54 deg over the corners and crossings, and the
+   schematic ones at 17 to 37 MHz with 74 deg or more, below the 25 MHz aim at
+   ff_hot (19.5 MHz) and ff_high_rc.
+
+Offset of the short copies
+   The L = 2.5 copies have half the area, and the offset rose from 184 to
+   327 nA, mean plus 3 sigma (offset bench, 30 samples, tt). It stays inside
+   the specification's 400 nA. The 150 nA stretch would need about five
+   times the copy area, whose gate load brings back the slow X loop, so it is
+   left unmet.
+
+Cancel sink not tracking the class-A bias
+   At code 1 each transconductor can deliver only half of 0.7 uA. The cancel
+   sink under the non-inverting copy came from the NMOS reference, the bias it
+   cancels from the PMOS one, and at ff_hot they differed by 0.65 uA. Node A
+   railed and the BP response at code 1 turned low-pass, so span failed at
+   ff_hot and at ff with high resistors and capacitors (span bench,
+   crossings). The sink is now two units of a diode fed by a half-size replica
+   of the bias source, and the error at node A fell to 0.18 uA at ff_hot.
+
 Sequencer
 ---------
 

@@ -105,7 +105,7 @@ XMT5 TD TD TV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 p
 XMT6 ON TD TV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror load, small for a high mirror pole
 
 * WAKE CLAMP
-XMK1 ZP CLAMP Y VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; standard VT and long, an off lvt clamp is about 140 kOhm at ff and 85 C
-XMK2 ZP CLAMPB Y VDD sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; standard VT and long for the same reason, with the NMOS it still settles A and B well within the clamp time
+XMK1 ZP CLAMP Y VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt so it conducts at ss_cold
+XMK2 ZP CLAMPB Y VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt so it conducts at ss_cold
 
 .ends ccta2
