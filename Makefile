@@ -57,7 +57,7 @@ crossings: build
 	mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSING_CORNERS); do \
-	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner \
+	      signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 \
 	        > build/crossings/$$bench.$$corner.log 2>&1 || echo "$$bench $$corner: exit $$?" >> build/crossings/$$bench.$$corner.log; \
 	    done ) & \
 	done; wait
