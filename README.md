@@ -57,8 +57,10 @@ The planted fault (`tests/faults/idac_reference_units.patch`) is caught by the D
 |---|---|
 | `make sim` | builds the sequencer and the tables, then runs the whole circuit at the 1 MHz, Q = 1 code at tt and prints f0, Q, gain at f0, THD and power |
 | `make test` | builds everything from source, runs pytest and `signoff run` on each configuration in `signoff/`; this is what `.ci/run` calls |
+| `make layout` | draws the filter core into `build/gds/core.gds` (also part of `make build`) |
+| `make crossings` | runs each block's short bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
 
-Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Python 3 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ## Pins
 
@@ -82,12 +84,13 @@ The input peak at f0 should stay below about IS/4, and never above 5 uA, where t
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit per block (`splitter`, `ccta1`, `ccta2`, `idac`, `bias`) and the top `kulbiquad.spice` |
+| `spice/` | one subcircuit per block (`splitter`, `ccta1`, `ccta2`, `idac`, `bias`), the drawn leaf `core` (both CCTAs, C1 and C2) and the top `kulbiquad.spice` |
+| `layout/` | the gdstk script that draws the core from Magic's device generators (`core.py`, with the CCTA regions and the capacitor array) |
 | `rtl/` | the wake-up sequencer |
 | `benches/` | ngspice decks, one per figure group, and their shared fixture |
 | `meas/` | measurement code for the benches' data files, with tests in `tests/` |
-| `tools/` | the gm/ID table extractor, the generators of the DAC and CCTA netlists, and the sequencer's netlister |
+| `tools/` | the gm/ID table extractor, the DAC netlist generator, the sequencer's netlister and the layout picture script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review and design-failure notes |
 
-`spice/idac.spice`, `spice/ccta1.spice` and `spice/ccta2.spice` are typed out by `tools/gen_idac.py` and `tools/gen_ccta.py`, which hold the sizes and their reasons; `make test` checks that the committed netlists equal their output.
+`spice/idac.spice` is typed out by `tools/gen_idac.py`, which holds the sizes and their reasons; `make test` checks that the committed netlist equals its output. The CCTA netlists are hand-written, one instance per drawn finger.
