@@ -72,8 +72,8 @@ XV4 V1 VBD VDDI VDD sky130_fd_pr__pfet_01v8 W=6 L=0.35 ad=1.74 as=1.74 pd=12.58 
 * ff_hot and push XV4 out of saturation. With all three at one density VCM lands on VR within 1 mV.
 XV6 VCM V1 VDDI VDD sky130_fd_pr__pfet_01v8 W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; output, 10 uA
 XNS7 VCM VN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA output sink
-XRSN VCM VSN VSS sky130_fd_pr__res_high_po_0p35 L=0.5 ; 1.5 kOhm, zero near 11 MHz
-XCSN VSN VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, dominant pole at VCM
+XRSN VCM VSN VSS sky130_fd_pr__res_high_po_0p69 L=1 ; 1 kOhm, zero near 10 MHz, loop crossover 20 to 40 MHz
+XCSN VSN VSS sky130_fd_pr__cap_mim_m3_1 W=89 L=89 ; 16 pF, dominant pole at VCM
 XV5 VCM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls VCM low in power-down
 
 * CM DRIVER INPUT STAGE
