@@ -27,6 +27,7 @@ XNS2 VBT VN VSS VSS sky130_fd_pr__nfet_01v8 W=9.6 L=8 ad=2.784 as=2.784 pd=19.78
 XNS3 AT VN VSS VSS sky130_fd_pr__nfet_01v8 W=8.8 L=8 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 5.5 uA CM driver input tail, fast class-AB gate nodes
 XNS4 GN VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1 uA class-AB bottom source
 XNS5 VBP2 VN VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=8 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; 0.5 uA PMOS class-AB bias stack
+XNS8 GR VN VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; 1 uA CM driver gate-line replica
 
 * PMOS REFERENCE AND CASCODE BIAS
 XPR PR VP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; unit, 2.5 uA at gm/ID near 9 for copy match
@@ -92,17 +93,21 @@ XF1 GP VBN2 GN VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1 ad=0.435 as=0.435 pd=3.
 XF2 GN VBP2 GP VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; floating source, 1.5x the stack density
 XSP VBN2 VQ VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.5 uA NMOS stack source
 XS1 VBN2 VBN2 NB1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica of XF1
-XS2 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=3.5 L=0.7 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; replica of XON, sets 6 uA idle
+XS2 NB1 NB1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1.75 L=0.7 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 ; replica of XON, sets 6 uA idle
 XS3 VBP2 VBP2 NP1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; replica of XF2
-XS4 NP1 NP1 VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=2.8 L=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 ; replica of XOP
+XS4 NP1 NP1 VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.7 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; replica of XOP
 
 * CM DRIVER OUTPUT
-* No Miller capacitors. The series RC at CM and the electrode capacitance take the dominant pole,
-* so the output stays nearly resistive at 1 MHz.
-XOP CM GP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 6 uA idle, L = 0.7 for output-stage gain
-XON CM GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=14 L=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 6 uA idle, L = 0.7 for output-stage gain
-XRSC CM VSC VSS sky130_fd_pr__res_high_po_0p35 L=3 ; 4 kOhm, zero near 4 MHz
-XCSC VSC VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, dominant pole at CM
+* The capacitor sits on CM with no series resistor, so CM is the dominant pole for any load from
+* 0 to 20 pF. A load capacitor only lowers the crossover, and CM stays resistive through 1 MHz.
+XOP CM GP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.7 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; 6 uA idle, narrow for a small GP capacitance
+XON CM GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 6 uA idle, narrow for a small GN capacitance
+XCSC CM VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, least CM capacitance
+* GP is loaded by a resistor to a diode replica of XOP at its idle density. This flattens the
+* first stage to a gain near 8 and puts its pole above 15 MHz. The replica sits at the idle GP
+* voltage, so the resistor carries almost no DC and adds about 2 mV of offset.
+XRGP GP GR VSS sky130_fd_pr__res_high_po_0p35 L=55 ; 56 kOhm, with the replica's 1/gm sets the first-stage gain
+XPGR GR GR VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; replica of XOP, 1 uA at its density
 XCMD CM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls CM low in power-down
 
 .ends bias
