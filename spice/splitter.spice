@@ -71,9 +71,9 @@ XMATS NAT PDB VSS VSS sky130_fd_pr__nfet_01v8 W=3.2 L=0.15 ad=0.93 as=0.93 pd=6.
 XMF G1 GA VDDI VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; source follower, shifts the amplifier output down to the input gate
 XMFT G1 IB NFT VSS sky130_fd_pr__nfet_01v8 W=0.8 L=4 ad=0.23 as=0.23 pd=2.18 ps=2.18 ; 2 uA follower sink
 XMFTS NFT PDB VSS VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.15 ad=0.46 as=0.46 pd=3.86 ps=3.86 ; matches the diode switch
-XRA GA RA VSS sky130_fd_pr__res_high_po_0p35 L=220 ; 240 kOhm, sets the amplifier gain near 12 above 1 MHz
-XCA RA VSS sky130_fd_pr__cap_mim_m3_1 W=18 L=18 ; 0.65 pF, keeps full gain below 1 MHz for DC accuracy
-XCG GA VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 60 fF rolls the amplifier off above 20 MHz, where the CM return no longer grounds the electrode
+XRA GA RA VSS sky130_fd_pr__res_high_po_0p35 L=140 ; 140 kOhm, amplifier gain near 5 above 1 MHz
+XCA RA VSS sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; 1.5 pF, zero near 0.8 MHz, full gain below it for DC accuracy
+XCG GA VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; 60 fF, amplifier pole near 15 MHz
 XMAPD GA PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; amplifier output to VDD in power-down
 XMG1PD G1 PDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; input device off in power-down
 
