@@ -104,9 +104,9 @@ XOP CM GP VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.7 ad=4.06 as=4.06 pd=28.
 XON CM GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=7 L=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 6 uA idle, narrow for a small GN capacitance
 XCSC CM VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 ; 10 pF, least CM capacitance
 * GP is loaded by a resistor to a diode replica of XOP at its idle density. This flattens the
-* first stage to a gain near 8 and puts its pole above 15 MHz. The replica sits at the idle GP
+* first stage to a gain near 11 and keeps its pole near 10 MHz. The replica sits at the idle GP
 * voltage, so the resistor carries almost no DC and adds about 2 mV of offset.
-XRGP GP GR VSS sky130_fd_pr__res_high_po_0p35 L=55 ; 56 kOhm, with the replica's 1/gm sets the first-stage gain
+XRGP GP GR VSS sky130_fd_pr__res_high_po_0p35 L=110 ; 111 kOhm, with the replica's 1/gm sets the first-stage gain
 XPGR GR GR VDDI VDD sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.7 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; replica of XOP, 1 uA at its density
 XCMD CM PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pulls CM low in power-down
 
