@@ -46,6 +46,19 @@ Splitter loop crossing over at 160 MHz in the whole circuit
    splitter alone with the bias block now shows 107 degrees, and 55 degrees
    with an ideal CM.
 
+Input loop short of margin once CM held the electrode
+   With the CM capacitor moved straight onto CM, the electrode's 5 pF became
+   a fixed load on IN at high frequency. The input node pole fell near 7 MHz,
+   close to the amplifier's own pole, and the loop had 50 degrees at tt
+   (stab bench, tt). A larger capacitor at the amplifier output (130 fF) gave
+   51 degrees with 20 pF from CM to VSS. The amplifier's gain above 1 MHz was
+   lowered instead (140 kOhm and 1.5 pF in place of 240 kOhm and 0.65 pF),
+   and the loop now has 65 to 79 degrees over every corner and CM load (stab
+   bench, each corner). The input impedance at 1 MHz rose from 0.9 kOhm to
+   between 1.15 and 1.31 kOhm (impedance run on the stab fixture, each
+   corner). A 175 kOhm resistor held it between 1.03 and 1.20 kOhm but left
+   56.5 degrees at ss_cold (stab bench, ss_cold).
+
 Tuning DAC
 ----------
 
@@ -109,6 +122,39 @@ lvt output device of the VCM amplifier
 CM referenced to VCM
    With the CM driver's reference on VCM, the opened VCM loop showed
    right-half-plane poles at ss_cold. CM now takes the unbuffered reference.
+
+CM driver unstable with a load capacitor on CM
+   The 4 kOhm and 10 pF network gave its zero only while CM carried no other
+   capacitance. A capacitor from CM to VSS forms a pole with the 4 kOhm that
+   cancels the zero, and the margin fell to 31 degrees with 5 pF and
+   25 degrees with 20 pF at tt (stab bench, tt). The capacitor now sits on CM
+   with no series resistor, so the output is the dominant pole for every load.
+
+First stage of the CM driver with a series RC load
+   A 24 kOhm and 4 pF series network from GP to VSS flattened the first stage
+   only above 1.6 MHz. The loop then had about -140 degrees at 1 MHz, CM turned
+   inductive there, and the BP gain rose to +0.71 dB with Q at 1.05, against
+   +0.23 dB and 0.95 before (ac bench, tt). GP is now loaded by a resistor to a
+   diode replica of the output device, which flattens the stage at every
+   frequency without a DC current, and the output devices are at half width
+   to keep the GP pole high.
+
+CM driver with too little loop gain at 1 MHz
+   With 56 kOhm from GP to the replica the loop had 71 to 81 degrees, but CM
+   was 1.5 to 1.7 kOhm at 1 MHz and THD at ff_hot rose from -42.1 to
+   -38.1 dB with the earlier splitter (thd bench, ff_hot). The class-AB output
+   carries the electrode's 5 uA on a 5 uA idle current, and less loop gain
+   left more of its distortion on CM. With 111 kOhm the THD is -41.3 dB with
+   the current splitter (thd bench, ff_hot), and the margin is 62 to
+   76 degrees over every corner and CM load (stab bench, each corner).
+
+VCM amplifier margin set by its output network
+   The VCM loop had 52 degrees at ss_cold (stab bench, ss_cold). A 16 pF
+   capacitor with the same 1.5 kOhm gained only 2 degrees, and 1 kOhm with
+   the same 10 pF left 54 degrees at ff_hot (stab bench, BP loops only,
+   ss_cold and ff_hot). Together, 1 kOhm and 16 pF give 65 to 71 degrees at
+   every corner (stab bench, each corner), with VCM at 170 to 210 Ohm at
+   1 MHz (impedance run on the stab fixture, each corner).
 
 Conveyor transconductance amplifiers
 ------------------------------------
