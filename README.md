@@ -67,7 +67,7 @@ Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLa
 | pin | direction | description |
 |---|---|---|
 | IN | input, current | electrode sense current, held at VCM by the splitter's regulated input |
-| CM | output, voltage | electrode return, driven to the reference by a class-AB driver |
+| CM | output, voltage | electrode return, driven to the reference by a class-AB driver; designed for the electrode (100 kOhm in parallel with 5 pF to IN) plus 0 to 20 pF from CM to VSS |
 | OUT | output, current | filtered current into the next stage's diode-connected NMOS input |
 | IREF | input, current | 5 uA reference current sourced into the pin |
 | PD | input | power-down, high while VDD ramps; asserts asynchronously |
