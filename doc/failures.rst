@@ -278,24 +278,45 @@ Counter stuck with a coarse time step
 Open misses
 -----------
 
-BR gain above f0, attempt 1
-   In BR the gain at three times f0 is +1.25 dB at tt and +1.52 dB at ff_hot,
-   against +1 dB (ac_br bench, signoff run). The HP part of BR enters at X2.
-   There the conveyor's X input turns inductive near its X-loop crossover (8 to
-   11 MHz) and peaks with the node capacitance, so the HP path gains up to
-   +6 dB at 10 MHz (HP-only run, tt). No fix is taken yet. A faster X loop or
-   less capacitance at X2 are the candidates.
+BR gain above f0, attempts 1 and 2
+   In BR the gain at three times f0 was +1.25 dB at tt and +1.52 dB at ff_hot,
+   against +1 dB (ac_br bench, signoff run of the first cut). The HP part of BR
+   enters at X2, whose input turned inductive near the 8 to 11 MHz X-loop
+   crossover. The second attempt made the X loops faster (see Slow X loops),
+   and the row is now met: +0.05 to +0.23 dB over the corners on the
+   extracted core (signoff run of the drawn core).
 
-THD at the top code, attempt 1
-   5 uA peak at f0 of code 127 (1.3 to 1.8 MHz) gives -33.1 dB at tt and
-   -30.6 dB at ss_cold (thd_hi bench, signoff run), against -36 dB. The
-   class-A conveyor and output copy carry 5 uA on an 8 uA bias at a higher f0
-   than at the 1 MHz code, where the same input gives -41.5 dB at worst. No fix
-   is taken yet. Either the permitted input peak falls below 5 uA at high codes
-   (datasheet, from the model) or the conveyor gets more bias and bandwidth.
+THD at the top code, attempts 1 to 3
+   5 uA peak at f0 of code 127 (1.2 to 1.7 MHz) gave -33.1 dB at tt and
+   -30.6 dB at ss_cold in the first cut (thd_hi bench, signoff run), against
+   -36 dB.
+
+   - Attempt 2, faster X loops: -32.6 dB at tt (thd_hi bench, tt). Probing
+     the run showed that HD2 dominates and that it is made in the
+     transconductors: the output current of ccta2's OTA carries -32.1 dB of
+     HD2 for a node A voltage with -38.4 dB. The conveyor adds almost nothing.
+   - Attempt 3, the half tails under the pair, whose drain swing with the
+     single-ended drive sets that HD2. At 4x the area (W = 40, L = 2 or 1)
+     HD2 rose to -25 dB. At half width it fell to -35.6 dB at tt, but the DAC
+     output then sat at 0.105 V, below where its units saturate. A 0.2 V
+     higher VCM moved the whole stack up with no gain (-31.4 dB at tt) and
+     took ccta2's X node to 1.49 V at ss_cold (thd_hi deck with the sizes
+     varied, tt and ss_cold).
+
+   On the extracted core the row reads -32.7 dB at tt, -29.8 dB at ss_cold and
+   -38.3 dB at ff_hot (signoff run of the drawn core). It stays open. The
+   permitted input peak at high codes must fall below 5 uA, from the model's
+   code map.
 
 Benches
 -------
+
+Integrating loop judged as inverted
+   On the extracted core the X2 loop starts as an integrator whose real part
+   at 1 kHz is slightly negative, and the phase-margin measurement read that
+   sign as a negative loop gain and stopped (stab bench, tt). The sign of the
+   low-frequency gain is now read from its phase, with a test on an
+   integrator and a second pole.
 
 Start-up figure set by the clamp release
    The start-up bench first read one half-tail device of each transconductor,

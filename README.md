@@ -22,34 +22,40 @@ With C1 on node A and C2 on node B, f0 = sqrt(gm1 gm2 / (C1 C2)) / 2 pi, Q = sqr
 
 ## Results
 
-Every figure below is from the schematic netlists (no block is drawn yet), in ngspice with the kit's models, from one `signoff run signoff/kulbiquad.toml` of the design at commit e5d2b65 (2026-12-24). Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
+The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from one `signoff run signoff/kulbiquad.toml` and one `signoff run signoff/core.toml` of the design at commit e40e147 (2026-12-24). Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
+
+![drawn core](doc/core_layout.png)
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| f0 at code 1 | at most 250 kHz | 142 kHz | 142 kHz | 67 kHz | schematic |
-| f0 at code 127 | at least 1000 kHz | 1500 kHz | 1277 kHz | 1828 kHz | schematic |
-| f0 at the 1 MHz code | 950 to 1050 kHz, tt | 1022 kHz |  |  | schematic |
-| Q | 0.85 to 1.2 | 0.952 | 0.958 | 0.929 | schematic |
-| gain at f0 | -2 to +1 dB | +0.23 dB | -0.05 dB | +0.44 dB | schematic |
-| offset, mean + 3 sigma of 30 seeds | 400 nA, tt (stretch 150 nA) | 184 nA |  |  | schematic |
-| THD, 5 uA peak at f0 | at most -36 dB | -46.4 dB | -43.8 dB | -41.5 dB | schematic |
-| READY after PD falls | at most 20 us | 12.00 us | 12.00 us | 12.00 us | schematic |
-| amplitude error at READY | at most 2 % | 2e-05 % | 0.002 % | 9e-05 % | schematic |
-| power-down current | at most 200 nA | 1.3 nA | 1.0 nA | 12.2 nA | schematic |
-| active power | at most 500 uW, tt | 339 uW |  |  | schematic |
-| least phase margin | at least 45 deg | 47.9 deg | 51.7 deg | 45.4 deg | schematic |
-| bias start-up | at most 5 us | 4.42 us | 4.10 us | 4.44 us | schematic |
-| LP gain at f0/10 | -2 to +1 dB (own row) | +0.00 dB | -0.05 dB | -0.01 dB | schematic |
-| LP phase at f0/10 | 160 to 180 deg (own row) | 173.6 deg | 172.4 deg | 174.3 deg | schematic |
-| BR gain at f0/10 | -2 to +1 dB (own row) | -0.09 dB | -0.17 dB | -0.08 dB | schematic |
-| BR gain at 3 f0 | -2 to +1 dB (own row) | +1.25 dB | +0.95 dB | +1.52 dB | schematic |
-| BR notch depth below the f0/10 passband | at least 20 dB (own row) | 57.3 dB | 56.8 dB | 58.5 dB | schematic, `signoff sim` of ac_br after the notch was referred to the passband |
-| READY, 250 kHz code | at most 20 us (own row) | 12.00 us | 12.00 us | 12.00 us | schematic |
-| amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.147 % | 0.080 % | 0.006 % | schematic |
-| THD, 5 uA at f0 of code 127 | at most -36 dB (own row) | -33.1 dB | -30.6 dB | -33.1 dB | schematic |
+| f0 at code 1 | at most 250 kHz | 141 kHz | 140 kHz | 139 kHz | extracted |
+| f0 at code 127 | at least 1000 kHz | 1398 kHz | 1185 kHz | 1686 kHz | extracted |
+| f0 at the 1 MHz code | 950 to 1050 kHz, tt | 981 kHz |  |  | extracted |
+| Q | 0.85 to 1.2 | 0.985 | 0.976 | 0.991 | extracted |
+| Q of the drawn core's own configuration | 0.85 to 1.2 | 0.985 | 0.976 | 0.991 | extracted |
+| gain at f0 | -2 to +1 dB | +0.12 dB | -0.15 dB | +0.30 dB | extracted |
+| offset, mean + 3 sigma of 30 seeds | 400 nA, tt (stretch 150 nA) | 349 nA |  |  | extracted (the core's mismatch is the schematic's) |
+| THD, 5 uA peak at f0 | at most -36 dB | -45.5 dB | -41.5 dB | -45.7 dB | extracted |
+| READY after PD falls | at most 20 us | 12.00 us | 12.00 us | 12.00 us | extracted |
+| amplitude error at READY | at most 2 % | 1e-05 % | 0.002 % | 0.0001 % | extracted |
+| power-down current | at most 200 nA | 5.3 nA | 1.0 nA | 16.4 nA | extracted |
+| active power | at most 500 uW, tt | 388 uW |  |  | extracted |
+| least phase margin, CM load 0 to 20 pF | at least 45 deg | 64.5 deg | 64.3 deg | 57.9 deg | extracted |
+| bias start-up | at most 5 us | 3.96 us | 3.94 us | 3.99 us | extracted |
+| BP rejection at 5 f0 | at least 12 dB (own row) | 13.7 dB | 13.5 dB | 14.0 dB | extracted |
+| Q, each of 30 seeds | 0.85 to 1.2, tt (own row) | 0.958 to 1.002 |  |  | extracted |
+| gain at f0, each of 30 seeds | -2 to +1 dB, tt (own row) | -0.30 to +0.51 dB |  |  | extracted |
+| LP gain at f0/10 | -2 to +1 dB (own row) | -0.08 dB | -0.12 dB | -0.10 dB | extracted |
+| LP phase at f0/10 | 160 to 180 deg (own row) | 173.1 deg | 171.9 deg | 173.9 deg | extracted |
+| BR gain at f0/10 | -2 to +1 dB (own row) | -0.18 dB | -0.25 dB | -0.18 dB | extracted |
+| BR gain at 3 f0 | -2 to +1 dB (own row) | +0.17 dB | +0.05 dB | +0.23 dB | extracted |
+| BR notch depth below the f0/10 passband | at least 20 dB (own row) | 42.6 dB | 40.7 dB | 44.6 dB | extracted |
+| READY, 250 kHz code | at most 20 us (own row) | 12.00 us | 12.00 us | 12.00 us | extracted |
+| amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.158 % | 0.123 % | 0.167 % | extracted |
+| THD, 5 uA at f0 of code 127 | at most -36 dB (own row) | -32.7 dB | -29.8 dB | -38.3 dB | extracted |
 | DAC error at code 127, tail at 0.15 V | -2 to +2 % (own row) | -0.80 % | -0.74 % | -0.98 % | schematic |
 
-The planted fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row in the same run. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row, and the planted layout fault (`tests/faults/core_c2_unit_open.patch`, one C2 unit left open) by the core's LVS, in the same runs. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.rst`. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
