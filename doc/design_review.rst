@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who took no part in it.
 They worked concrete cases through it by hand and reported only faults they
-could show. A second review of the plan added three cases. The table keeps each
-failing case, its severity, the fix we took and the run that covers it. The
-figures at tt come from the ``signoff run`` of the design named in the README's
-results table, on schematic netlists.
+could show. A second review of the plan added three cases, and a third took
+the drawn core, the model and the sequencer flow. The tables keep each failing
+case, its severity, the fix we took and the run that covers it. The figures of
+the first two tables come from the ``signoff run`` of commit e5d2b65, on
+schematic netlists. Those of the third come from the ``signoff run`` of commit
+e40e147, with the core drawn and extracted.
 
 First review
 ------------
@@ -44,10 +46,13 @@ First review
        regulated input's inductive impedance adds up to 0.7 dB, so Q and the
        gain at f0 run high at ff_hot.
      - blocks main_gain
-     - The core's non-dominant poles came out well above 30 MHz, so the series
-       Rz was left out: it lowered Q to 0.89 (failure notes). The peaking came
-       from the VCM and CM drivers and the input loop instead, and those were
-       rebuilt (failure notes).
+     - The series Rz was left out, because it lowered Q to 0.89 (failure
+       notes). The core's non-dominant poles did not come out above 30 MHz:
+       the conveyor's X-to-Z current transfer peaked +26 % at 7.4 MHz, with the
+       X loops crossing over at 7 to 11 MHz (third review, D6). The X loops
+       were made faster, and on the drawn core they cross over at 16 to
+       29 MHz. The peaking at f0 came from the VCM and CM drivers and the
+       input loop, and those were rebuilt (failure notes).
      - ac bench at every corner: Q 0.95, gain +0.23 dB (+0.44 dB at ff_hot).
    * - R4
      - A large, slow output copy carrying 5 uA on about 8 uA gives HD2 of -32
@@ -133,3 +138,73 @@ Second review
      - thd_hi bench, 5 uA at f0 of code 127: -33.1 dB at tt, -30.6 dB at
        ss_cold. The cap is not enough at the top codes, so the case is still
        open and listed.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covering run, figure
+   * - D1
+     - The startup bench read device currents inside the core, which
+       extraction renumbers, so every run on the drawn core would be void.
+     - blocks startup
+     - 0 V probes on the core's IB2, IB3, IS1, IS2 and VDD pins in the top
+       netlist; the bench reads those.
+     - startup bench on the extracted core: 3.96 us at tt, 3.99 us at ff_hot.
+   * - D2
+     - About 0.2 pF on A and B beyond C1 and C2 is missing from a model with
+       only Z conductances, so its f0 reads about 3 % high.
+     - degrades model_f0
+     - The model bench is to measure each integrating node's admittance on
+       the extracted core.
+     - Not run: the model is not built yet (pending).
+   * - D3
+     - No in-range code pair reaches Q = 2, and a linear Z copy would permit
+       5 uA at code 127.
+     - stretch row and datasheet
+     - Q shift with continuous tails, and Z copies that saturate, in the
+       model.
+     - Not run: the model is not built yet (pending). thd_hi on the drawn
+       core: -32.7 dB at tt, -29.8 dB at ss_cold (open, listed).
+   * - D4
+     - MIM top plates wired in met1 to met3 stay open, since sky130A contacts
+       them from met4 only.
+     - blocks lvs
+     - Every top plate, C1, C2 and both compensation capacitors, is reached
+       through via3 and met4, and other met3 keeps 1.6 um or more from a MIM.
+     - drc and lvs of ``signoff/core.toml``: no error in Magic or KLayout, 182
+       devices and 22 ports match.
+   * - D5
+     - A fault aimed at model_f0 moves model and transistors together, and a
+       common-centroid slip is invisible to a capacitance extraction.
+     - a fault that cannot be caught
+     - The layout fault leaves one C2 unit open and is aimed at LVS. The
+       model-moving fault comes with the model.
+     - faults check of ``signoff/core.toml``: caught by lvs. The model fault
+       is not planted yet (pending).
+   * - D6
+     - Both X loops crossed over at 7 to 11 MHz, so the BP response flattened
+       above f0 and BR at 3 f0 reached +1.52 dB.
+     - misses two own rows
+     - Sense device and copies at L = 2.5, a stronger error amplifier in
+       ccta2 and compensation retuned on the extracted core. A row on the BP
+       rejection at 5 f0.
+     - stab, ac and ac_br on the drawn core: X loops 16 to 29 MHz with 54 deg
+       or more over corners and crossings; rejection 13.5 to 14.0 dB; BR at
+       3 f0 +0.05 to +0.23 dB. thd_hi stays open (D3).
+   * - D7
+     - The CM driver had 45.4 deg at ff_hot and about 20 deg with 5 pF from CM
+       to VSS.
+     - blocks stability after extraction
+     - The CM driver's compensation capacitor sits on CM, so a load only
+       lowers the crossover. The stab bench adds 0, 5 and 20 pF from CM to
+       VSS, and the README states that load range.
+     - stab bench on the drawn core, all load cases: 64.5 deg at tt, 57.9 deg
+       at ff_hot (the X2 loop is then the least).
