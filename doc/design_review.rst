@@ -196,9 +196,10 @@ Third review
      - Sense device and copies at L = 2.5, a stronger error amplifier in
        ccta2 and compensation retuned on the extracted core. A row on the BP
        rejection at 5 f0.
-     - stab, ac and ac_br on the drawn core: X loops 16 to 29 MHz with 54 deg
-       or more over corners and crossings; rejection 13.5 to 14.0 dB; BR at
-       3 f0 +0.05 to +0.23 dB. thd_hi stays open (D3).
+     - stab, ac and ac_br on the drawn core: least margin over every loop
+       57.9 deg at ff_hot and 52.3 deg at the ff -20 C crossing
+       (``doc/crossings.rst``); rejection 13.5 to 14.0 dB; BR at 3 f0 +0.05
+       to +0.23 dB. thd_hi stays open (D3).
    * - D7
      - The CM driver had 45.4 deg at ff_hot and about 20 deg with 5 pF from CM
        to VSS.
