@@ -2,7 +2,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq netlists layout sim test pytest signoff crossings clean
+.PHONY: all build gmid seq netlists layout picture sim test pytest signoff crossings clean
 
 all: build
 
@@ -41,6 +41,11 @@ netlists:
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) layout/core.py
+
+# LAYOUT PICTURE
+# doc/core_layout.png is made from the built GDS by this target and committed.
+picture: layout
+	klayout -b -r tools/render_layout.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
 
 # MAIN JOB: the whole circuit at the 1 MHz, Q = 1 code, typical corner
 sim: build

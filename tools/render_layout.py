@@ -1,4 +1,3 @@
-# Run as: klayout -b -r tools/render_layout.py -rd gds=build/gds/core.gds -rd png=doc/core_layout.png
 import os
 
 import pya

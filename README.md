@@ -64,6 +64,7 @@ The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by t
 | `make sim` | builds the sequencer and the tables, then runs the whole circuit at the 1 MHz, Q = 1 code at tt and prints f0, Q, gain at f0, THD and power |
 | `make test` | builds everything from source, runs pytest and `signoff run` on each configuration in `signoff/`; this is what `.ci/run` calls |
 | `make layout` | draws the filter core into `build/gds/core.gds` (also part of `make build`) |
+| `make picture` | renders `doc/core_layout.png` from the built GDS with KLayout |
 | `make crossings` | runs each block's short bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
 
 Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
