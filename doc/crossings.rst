@@ -126,9 +126,9 @@ figure.
      - at most 5
      - 3.96
      - 3.96
-     - STARTUP_FF_HOT_LOW_VDD
-     - STARTUP_SS_LOW_RC
-     - STARTUP_FF_HIGH_RC
+     - 3.98
+     - 3.95
+     - 3.99
    * - pd, power-down current (nA)
      - at most 200
      - 1.5
