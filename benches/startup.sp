@@ -10,6 +10,9 @@ ISIG in cm dc 0
 VDD vdd 0 pwl(0 0 2u {vdd})
 VPD pds 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
 
+* Currents read through 0 V sources drift with trapezoidal integration.
+.option method=gear
+
 XDUT in cm out iref pd clk en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d23 d24 d25 d26
 + ready vdd 0 kulbiquad
 

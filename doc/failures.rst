@@ -74,7 +74,8 @@ Single long unit devices
 Currents read through ideal sources drifted in transients
    DAC currents read through a 0 V source drifted 2 to 7 % in a transient with
    the default trapezoidal integration, while the device currents were right.
-   Transients that read currents through sources use gear integration.
+   The DAC bench now reads its currents at DC. The start-up bench, which reads
+   currents through 0 V sources in a transient, uses gear integration.
 
 Bias
 ----
@@ -227,10 +228,13 @@ X2 margin lost to the drawn core
    The extraction puts about 117 fF on the joined X2, XS2 and ON2 nets, 25 fF
    of it between the drain and source strips of the 24 um pair fingers. The
    compensation was retuned on the extracted core (0.45 pF and 4 um of
-   resistor in ccta2, 0.24 pF in ccta1). The extracted X loops now cross at 16
-   to 29 MHz with at least 54 deg over the corners and crossings, and the
-   schematic ones at 17 to 37 MHz with 74 deg or more, below the 25 MHz aim at
-   ff_hot (19.5 MHz) and ff_high_rc.
+   resistor in ccta2, 0.24 pF in ccta1). In the same runs the extracted X
+   loops crossed at 16 to 29 MHz with at least 54 deg over the corners and
+   crossings, and the schematic ones at 17 to 37 MHz with 74 deg or more,
+   below the 25 MHz aim at ff_hot (19.5 MHz) and ff_high_rc. With the later
+   cancel-sink and CM driver changes, the least margin over every loop is
+   57.9 deg at ff_hot (signoff run of the drawn core) and 52.3 deg at the
+   ff -20 C crossing (make crossings).
 
 Offset of the short copies
    The L = 2.5 copies have half the area, and the offset rose from 184 to

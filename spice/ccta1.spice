@@ -32,7 +32,7 @@ XMB12 VCP RUN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.
 * output offset are standard-VT NMOS and the large devices are static sources.
 XMX1 NXS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 8 uA class-A bias into X, ratio 8/5 to the diode
 XMX2 X VCP NXS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode
-XMSA NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense device, finger 1 of 2, same size as each copy; L = 2.5 keeps the gate-node pole near 60 MHz
+XMSA NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense device, finger 1 of 2, same size as each copy; L = 2.5 keeps the gate-node pole well above the X loop crossover
 XMSB NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; finger 2 of 2
 XMSC X VCN NMS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, matches the copy drain voltage
 XME1 EA XS ET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; error amplifier, XS on the diode side
@@ -42,12 +42,12 @@ XME8 G VCN EB VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps
 XME9 EA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA more through the cascode
 XME10 EB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA more through the cascode, so the compensation node stays low against the pair
 XME0 EV OFF VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; supply switch, else the pair feeds the gate pull-down
-XME3 ED ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; mirror load, wide enough to keep the cascode above it saturated at ss_cold
+XME3 ED ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; mirror load, wide enough to keep the NMOS cascode below it saturated at ss_cold
 XME4 G ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; mirror load
 XME5 ET VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA tail
 XME6 G OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the sense gate off
 XRC X NCC VSS sky130_fd_pr__res_high_po_0p35 l=4 ; damping resistor, its zero adds phase near the crossover
-XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; compensation into the cascode source, 0.24 pF keeps 60 deg after extraction with the crossover near 20 MHz
+XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; compensation into the cascode source, 0.24 pF sets the crossover near 20 MHz with the drawn core, tuned on its extraction
 
 * NON-INVERTED COPY
 XMP1A P1 G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; copy of the sense device, finger 1 of 2

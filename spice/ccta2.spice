@@ -26,7 +26,7 @@ XMB12 VCP PDAB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1
 * output offset are standard-VT NMOS and the large devices are static sources.
 XMX1 NXS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 8 uA class-A bias into X, ratio 8/5 to the diode
 XMX2 X VCP NXS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode
-XMSA NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense device, finger 1 of 2, same size as each copy; L = 2.5 keeps the gate-node pole near 60 MHz
+XMSA NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense device, finger 1 of 2, same size as each copy; L = 2.5 keeps the gate-node pole well above the X loop crossover
 XMSB NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; finger 2 of 2
 XMSC X VCN NMS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, matches the copy drain voltage
 XME1 EA XS ET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; error amplifier, XS on the diode side
@@ -41,7 +41,7 @@ XME4 G ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps
 XME5 ET VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA tail, twice ccta1 because four copies load the gate node
 XME6 G PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the sense gate off
 XRC X NCC VSS sky130_fd_pr__res_high_po_0p35 l=4 ; damping resistor, its zero adds phase near the crossover
-XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; compensation into the cascode source, 0.45 pF keeps 60 deg after extraction with the crossover near 20 MHz
+XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; compensation into the cascode source, 0.45 pF sets the crossover near 20 MHz with the drawn core, tuned on its extraction
 
 * INVERTED COPIES
 XMN1A1 N1A G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 12.5 um2 copy, finger 1 of 2, sets the output offset with its twin; L = 2.5 keeps the gate-node pole up
