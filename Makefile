@@ -2,7 +2,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq netlists layout picture sim test pytest signoff crossings clean
+.PHONY: all build gmid seq logic flow netlists layout picture sim test pytest signoff crossings clean
 
 all: build
 
@@ -29,6 +29,14 @@ build/seq/seq.spice: build/seq/seq_mapped.v tools/seq_netlist.py
 build/seq/seq.vvp: rtl/seq.sv
 	mkdir -p build/seq
 	iverilog -g2012 -o $@ rtl/seq.sv
+
+# SEQUENCER CHECKS
+# The same scripts are the command benches seq and flow of the sign-off configuration.
+logic: seq
+	tb/run_seq.sh
+
+flow:
+	flow/seq.sh
 
 # GENERATED NETLISTS
 # The committed DAC netlist must equal what its script types out.
