@@ -1,3 +1,5 @@
+export SEQ_ROOT ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+
 export DESIGN_NAME     = seq
 export DESIGN_NICKNAME = seq
 export PLATFORM        = sky130hd

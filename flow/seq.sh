@@ -26,10 +26,17 @@ if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$root/
   exit 1
 fi
 
+# CLOCK GATE
+# The resizer may swap or drop cells, and a different gate would leak in power-down.
+results=$work/results/sky130hd/seq/base
+if ! grep -q "^ *sky130_fd_sc_hd__and2b_1 clock_gate " "$results/6_final.v"; then
+  echo "error: the final netlist has lost the and2b_1 clock gate" >&2
+  exit 1
+fi
+
 # SLACK AT EACH CORNER
 # Each corner is timed again on its own, with its Liberty alone, because one
 # session with both corners can mix their latencies.
-results=$work/results/sky130hd/seq/base
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95; do
   name=${corner%%:*}

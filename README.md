@@ -55,6 +55,20 @@ The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic'
 | THD, 5 uA at f0 of code 127 | at most -36 dB (own row) | -32.7 dB | -29.8 dB | -38.3 dB | extracted |
 | DAC error at code 127, tail at 0.15 V | -2 to +2 % (own row) | -0.80 % | -0.74 % | -0.98 % | schematic |
 
+### Sequencer
+
+The sequencer has its own checks, which no analog corner bears on. `tb/seq_tb.sv` wraps it in a model of the filter's settling at the 250 kHz code (tau = 1.27 us from the moment CLAMP falls and the bias is up) and checks every sequence with exact cycle timing: a single release in either CLK phase, PD raised again at every stage of a wake, a PD pulse shorter than a clock period, CLK stopped in power-down, during a wake and after READY, and PD held high from time zero. A PD that falls while CLK is high passes an early edge as the flops leave reset, and the bench accepts the sequence with or without that edge counted. It runs on the RTL and on the netlist mapped by `make seq`, with the kit's cell models at zero delay. `tb/seq_reset_tb.sv` holds PD high from time zero and counts every unknown output after the first CLK edge. `flow/seq.sh` runs the stock OpenROAD flow for sky130hd on a 60 x 60 um die with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate, and times each corner again on its own from the routed database.
+
+| figure | limit | result | run |
+|---|---|---|---|
+| failed checks of the bench | 0 | 0 | `signoff sim signoff/kulbiquad.toml seq`, 2026-12-24 |
+| unknown outputs in the reset test | 0 | 0 | `signoff sim signoff/kulbiquad.toml seq`, 2026-12-24 |
+| worst setup slack, both corners | at least 0 ns | 97.26 ns | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
+| worst hold slack, both corners | at least 0 ns | 0.100 ns | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
+| routing violations | 0 | 0 | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
+
+The planted logic fault (`tests/faults/seq_ready_early.patch`, READY one count early) gives 80 failed checks, 40 on the RTL and 40 on the mapped netlist.
+
 The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row, and the planted layout fault (`tests/faults/core_c2_unit_open.patch`, one C2 unit left open) by the core's LVS, in the same runs. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.rst`. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -63,11 +77,13 @@ The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by t
 |---|---|
 | `make sim` | builds the sequencer and the tables, then runs the whole circuit at the 1 MHz, Q = 1 code at tt and prints f0, Q, gain at f0, THD and power |
 | `make test` | builds everything from source, runs pytest and `signoff run` on each configuration in `signoff/`; this is what `.ci/run` calls |
+| `make logic` | runs the sequencer's bench and reset test in Icarus, on the RTL and on the mapped netlist (the command bench `seq`) |
+| `make flow` | runs the stock OpenROAD flow on the sequencer into `build/flow` and prints its slack and routing violations (the command bench `flow`) |
 | `make layout` | draws the filter core into `build/gds/core.gds` (also part of `make build`) |
 | `make picture` | renders `doc/core_layout.png` from the built GDS with KLayout |
 | `make crossings` | runs each block's short bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
 
-Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+They need ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ## Pins
 
@@ -94,6 +110,8 @@ The input peak at f0 should stay below about IS/4, and never above 5 uA, where t
 | `spice/` | one subcircuit per block (`splitter`, `ccta1`, `ccta2`, `idac`, `bias`), the drawn leaf `core` (both CCTAs, C1 and C2) and the top `kulbiquad.spice` |
 | `layout/` | the gdstk script that draws the core from Magic's device generators (`core.py`, with the CCTA regions and the capacitor array) |
 | `rtl/` | the wake-up sequencer |
+| `tb/` | the sequencer's self-checking bench with its settling model, the reset test and the script that runs both |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and script |
 | `benches/` | ngspice decks, one per figure group, and their shared fixture |
 | `meas/` | measurement code for the benches' data files, with tests in `tests/` |
 | `tools/` | the gm/ID table extractor, the DAC netlist generator, the sequencer's netlister and the layout picture script |
