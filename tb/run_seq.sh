@@ -19,7 +19,8 @@ if [ ! -f "$mapped" ] || [ rtl/seq.sv -nt "$mapped" ]; then
   exit 1
 fi
 
-# The kit's cell models are simulated with zero delay, as signoff's gate runs are.
+# The kit's cell models run with zero delay, because the bench gives an output
+# only 1 ns to follow its clock or PD edge.
 gate_files=("$mapped" "$models/primitives.v" "$models/sky130_fd_sc_hd.v")
 gate_defines=(-DFUNCTIONAL -DUNIT_DELAY=)
 
