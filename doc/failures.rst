@@ -279,6 +279,16 @@ Counter stuck with a coarse time step
    count voids the run. The benches run the cells with a 1 to 2 ns step, and
    CLAMP fell at 4.13 us at tt in the power bench.
 
+Hold repair chasing a clock-gating check on PD
+   The first routed run of the sequencer reported -10.79 ns of hold slack,
+   and the repair hung about 27 ns of delay cells on PD (``signoff sim
+   signoff/kulbiquad.toml flow``, fast corner). OpenSTA infers a clock-gating
+   check on the and2b gate, and with PD's input delay taken against CLK that
+   check fails against the falling edge. PD is asynchronous and the counter
+   accepts its release in either CLK phase, so the SDC declares a false path
+   from PD through the gate's A_N pin. Disabling inferred clock gating was
+   accepted by the tool but did not reach the later SDCs.
+
 Open misses
 -----------
 
