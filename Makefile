@@ -2,7 +2,7 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq netlists layout picture sim test pytest signoff crossings clean
+.PHONY: all build gmid seq netlists layout picture sim test pytest signoff crossings datasheet clean
 
 all: build
 
@@ -67,6 +67,16 @@ crossings: build
 	    done ) & \
 	done; wait
 	@cat build/crossings/*.log | grep -E "^(row|[a-z_]+ [a-z_]+:)" || true
+
+# DATASHEET CURVES, OUTSIDE CI
+# Nominal runs at tt (noise also at ss_cold and ff_hot), then the plots into doc/.
+DATASHEET := signoff/datasheet/datasheet.toml
+datasheet: build codemap
+	signoff sim $(DATASHEET) bp_codes --corner tt --samples 0
+	signoff sim $(DATASHEET) thd_sweep --corner tt --samples 0
+	signoff sim $(DATASHEET) wake --corner tt --samples 0
+	signoff sim $(DATASHEET) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3
+	$(PYTHON) tools/datasheet.py
 
 # CI
 test: build pytest signoff
