@@ -20,7 +20,8 @@ def fundamental(folder, code):
 def main():
     parser = argparse.ArgumentParser(description="THD of every code and input peak of thd_sweep.")
     parser.add_argument("--codes", type=int, nargs="+", required=True)
-    parser.add_argument("--peaks", type=int, nargs="+", required=True, help="input peaks in uA")
+    parser.add_argument("--peaks", nargs="+", required=True,
+                        help="input peaks in uA, written as in the deck's file names")
     arguments = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -33,7 +34,7 @@ def main():
                 path = str(folder / f"thd_c{code}_p{peak}u.txt")
                 table = read_table(path)
                 value = thd(column(table, "time", path), column(table, "iout", path), frequency)
-                figures.append((f"thd_c{code}_p{peak}u_db", value))
+                figures.append((f"thd_c{code}_p{peak.replace('.', 'p')}u_db", value))
     except MeasError as error:
         print(f"post_thd_sweep: error: {error}", file=sys.stderr)
         return 1

@@ -30,7 +30,7 @@ foreach code 1 26 127
   let stop = 20/fin_hz
   set tstep = "$&step"
   set tstop = "$&stop"
-  foreach peak 1 2 3 5 8
+  foreach peak 0.25 0.5 1 2 5 8
     alter @isig[sin] = [ 0 {$peak}u $fsig ]
     tran $tstep $tstop 0 $tstep
     let iout = i(vout)

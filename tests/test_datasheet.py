@@ -46,7 +46,7 @@ def write_tone(path, frequency, peak, second):
             handle.write(" " + " ".join(f"{value: .8e}" for value in row) + " \n")
 
 
-def run_post(folder, codes="1 26", peaks="1 5"):
+def run_post(folder, codes="1 26", peaks="0.5 5"):
     command = [sys.executable, str(ROOT / "benches" / "post_thd_sweep.py"),
                "--codes", *codes.split(), "--peaks", *peaks.split()]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
@@ -63,12 +63,12 @@ def run_post(folder, codes="1 26", peaks="1 5"):
 @pytest.fixture
 def sweep(tmp_path):
     # Each code and peak gets its own harmonic share, so a swapped file shows.
-    shares = {(1, 1): 0.01, (1, 5): 0.1, (26, 1): 0.003, (26, 5): 0.03}
+    shares = {(1, "0.5"): 0.01, (1, "5"): 0.1, (26, "0.5"): 0.003, (26, "5"): 0.03}
     frequencies = {1: 141e3, 26: 981e3}
     for code, frequency in frequencies.items():
         (tmp_path / f"thd_c{code}_freq.txt").write_text(f"{frequency:g}\n")
     for (code, peak), share in shares.items():
-        write_tone(tmp_path / f"thd_c{code}_p{peak}u.txt", frequencies[code], peak * 1e-6, share)
+        write_tone(tmp_path / f"thd_c{code}_p{peak}u.txt", frequencies[code], float(peak) * 1e-6, share)
     return tmp_path, shares
 
 
@@ -79,7 +79,8 @@ def test_sweep_prints_each_code_and_peak(sweep):
     assert figures["f0_c1_khz"] == pytest.approx(141)
     assert figures["f0_c26_khz"] == pytest.approx(981)
     for (code, peak), share in shares.items():
-        assert figures[f"thd_c{code}_p{peak}u_db"] == pytest.approx(20 * np.log10(share), abs=0.05)
+        name = f"thd_c{code}_p{peak.replace('.', 'p')}u_db"
+        assert figures[name] == pytest.approx(20 * np.log10(share), abs=0.05)
 
 
 def test_sweep_missing_waveform_fails(sweep):

@@ -16,7 +16,7 @@ CONFIG = "datasheet"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 BP_CODES = (1, 6, 13, 26, 52, 127)
 THD_CODES = (1, 26, 127)
-THD_PEAKS_UA = (1, 2, 3, 5, 8)
+THD_PEAKS_UA = ("0.25", "0.5", "1", "2", "5", "8")  # as in the deck's file names
 CODEMAP_COLUMNS = ("corner", "code1", "code2", "f0_khz", "q", "gain_db", "peak_ua")
 PLOTS = ("bp", "f0", "thd", "wake", "noise")
 
@@ -149,7 +149,8 @@ def plot_thd(build, out):
             path = str(folder / f"thd_c{code}_p{peak}u.txt")
             table = read_table(path)
             values.append(thd(column(table, "time", path), column(table, "iout", path), frequency))
-        axis.plot(THD_PEAKS_UA, values, marker="o", label=f"code {code}, {frequency / 1e3:.0f} kHz")
+        peaks = [float(peak) for peak in THD_PEAKS_UA]
+        axis.semilogx(peaks, values, marker="o", label=f"code {code}, {frequency / 1e3:.0f} kHz")
     axis.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("input peak at f0 (uA)")
     axis.set_ylabel("THD (dB)")
@@ -180,8 +181,9 @@ def plot_noise(build, out, corners):
     for corner in corners:
         path = str(run_folder(build, "noise", corner) / "noise.txt")
         table = read_table(path)
-        axis.loglog(column(table, "frequency", path), column(table, "density", path) * 1e12,
-                    label=corner)
+        axis.semilogx(column(table, "frequency", path), column(table, "density", path) * 1e12,
+                      label=corner)
+    axis.set_ylim(bottom=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (pA/rtHz)")
     axis.grid(True, which="both", alpha=0.3)

@@ -1,0 +1,524 @@
+kulbiquad datasheet
+===================
+
+kulbiquad is a current-mode bandpass filter macro on SKY130 (sky130A, 1.8 V
+devices) for the receive channel of a bioimpedance front end. It takes the
+electrode sense current at IN and delivers the filtered current at OUT into
+the diode-connected NMOS input of the next stage. The centre frequency f0 is
+tuned from 250 kHz to 1 MHz at Q = 1 by two 7-bit current DACs. The macro
+powers down between measurements and raises READY once the filter has
+settled after a wake-up.
+
+The filter is the three-input, single-output universal biquad built from two
+current conveyor transconductance amplifiers (CCTAs) and two grounded MIM
+capacitors, after Tomar et al., "Current Processing Current Tunable Universal
+Biquad Filter Employing Two CCTAs and Two Grounded Capacitors" (Circuits and
+Systems, 2013), section 2. A splitter routes the input current to the node of
+the selected response.
+
+Design
+------
+
+::
+
+   electrode  IN --> splitter --I1--> X2 (ccta2) <-- ON2 (ccta2)
+   current           EN1..EN3 --I2--> node A (C1) <-- ON1 (ccta1), ZP2 (ccta2)
+                              --I3--> X1 (ccta1)
+   CM <-- class-AB driver             node B (C2) <-- ZP1 (ccta1), ZN2 (ccta2)
+                                      OUT <-- ZN2' (ccta2) --> next stage
+
+   IREF --> bias --> reference currents, VCM (Y of both CCTAs), CM
+   D1_0..D1_6 --> idac1 --> IS1 (ccta1 tail)
+   D2_0..D2_6 --> idac2 --> IS2 (ccta2 tail)
+   CLK, PD --> sequencer --> PDA, CLAMP, READY
+
+With C1 on node A and C2 on node B, the BP response is
+
+.. math::
+
+   \frac{I_{out}}{I_{in}} = \frac{s C_2 g_{m2}}{s^2 C_1 C_2 + s C_2 g_{m2} + g_{m1} g_{m2}},
+   \qquad f_0 = \frac{1}{2\pi}\sqrt{\frac{g_{m1} g_{m2}}{C_1 C_2}},
+   \qquad Q = \sqrt{\frac{C_1 g_{m1}}{C_2 g_{m2}}}
+
+and its gain at f0 is +1. C1 and C2 are both 9.8 pF, so equal codes on the
+two DACs give Q = 1. The OTA transconductances follow the tail currents IS1
+and IS2, which are the code times one DAC unit (IREF / 7). The 1 MHz, Q = 1
+code is 26 on both DACs at tt.
+
+The filter core (both CCTAs, C1 and C2) is drawn and its capacitance
+extraction is simulated. The splitter, bias and DACs are simulated as
+schematic netlists with estimated wire loads. The sequencer is synthesised
+to the kit's sky130_fd_sc_hd cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Pin
+     - Type
+     - Description
+   * - IN
+     - current input
+     - Electrode sense current. It is held near VCM by the splitter's
+       regulated input.
+   * - CM
+     - voltage output
+     - Electrode return, driven by its own class-AB driver.
+   * - OUT
+     - current output
+     - Filtered current into the next stage's diode-connected NMOS input.
+   * - IREF
+     - current input
+     - 5 uA reference current sourced into the pin.
+   * - PD
+     - digital input
+     - Power-down, active high. It is asserted asynchronously.
+   * - CLK
+     - digital input
+     - 8 MHz clock for the wake-up counts. It is gated off inside the macro
+       while PD is high.
+   * - EN1, EN2, EN3
+     - digital inputs
+     - Splitter selection: BP 010, LP 001, BR 101 (HP 100 and AP 111 also work).
+   * - D1_0 to D1_6
+     - digital inputs
+     - IS1 code, binary, D1_0 is the LSB.
+   * - D2_0 to D2_6
+     - digital inputs
+     - IS2 code, binary, D2_0 is the LSB.
+   * - READY
+     - digital output
+     - High once the filter has settled after PD falls.
+   * - VDD, VSS
+     - supply
+     - Analog and sequencer supply, and ground.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 1.71 to 1.89 V
+     -
+   * - Temperature
+     - -20 to 85 C
+     -
+   * - IREF
+     - 5 uA
+     - from the host
+   * - CLK
+     - 8 MHz
+     - sets the wake-up times
+   * - Source at IN
+     - 100 kOhm in parallel with 5 pF, returned to CM
+     - the electrode
+   * - Load from CM to VSS
+     - 0 to 20 pF
+     - besides the electrode
+   * - Load at OUT
+     - diode-connected NMOS, biased near 10 uA
+     - the next stage
+   * - Codes D1 and D2
+     - 1 to 127
+     - equal codes for Q = 1
+   * - Input peak at f0
+     - below the permitted peak of the code
+     - see the code map
+
+Use rules
+---------
+
+- PD must be held high while VDD ramps. The sequencer is cleared only by PD,
+  so a ramp with PD low can leave READY high on an unbiased filter.
+- Both codes must stay within 1 to 127. A code of zero starves one CCTA and
+  rails nodes A and B.
+- The load from CM to VSS must stay within 0 to 20 pF, because the CM driver
+  is compensated for that range with the electrode attached.
+- The input peak at f0 must stay below the permitted peak of the selected
+  code. The conveyors and Z copies are class A, so the usable input falls
+  with the tail current, to about IS/4 at low codes. At the top codes 5 uA
+  already misses the THD limit (see below).
+- The wake timing is shown by the wake runs in BP mode at the 1 MHz and
+  250 kHz codes (26 and 2). A change of code or mode while PD is low does
+  not lower READY, so the host must then allow the filter to settle itself.
+
+Wake-up
+-------
+
+When PD falls, the sequencer releases PDA at once, holds nodes A and B at
+VCM with CLAMP for 4 us (32 CLK cycles) while the bias starts, and raises
+READY 12 us (96 CLK cycles) after PD falls. PD high at any time powers down
+every block and clears the sequencer.
+
+.. figure:: wake.png
+
+   PD, READY and the output current for a 1 uA input at 1 MHz, code 26,
+   tt (signoff sim signoff/datasheet/datasheet.toml wake --corner tt
+   --samples 0, 2026-12-24). Nodes A and B start at VSS.
+
+Electrical characteristics
+--------------------------
+
+Every figure is in BP mode at the 1 MHz, Q = 1 code pair (26, 26) unless the
+row names another, with the bench source and load of the operating
+conditions. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high
+resistors and capacitors) and ff_hot (1.89 V, 85 C, low resistors and
+capacitors). Limits are the specification's, except the rows marked as our
+own. Mismatch is taken at tt with 30 fixed seeds.
+
+In the source column, extracted means the drawn core from its capacitance
+extraction with the splitter, bias and DACs as schematic netlists (signoff
+labels such a mixed netlist schematic). The runs are:
+
+- S: signoff run signoff/kulbiquad.toml, 2026-12-24
+- N: signoff sim signoff/datasheet/datasheet.toml noise --corner
+  tt,ss_cold,ff_hot --samples 0, 2026-12-24
+- M: the model bench of the same configuration, not yet run (the model rows
+  are pending)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 11 11 11 10 7
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+     - Run
+   * - f0 at code pair 1
+     - at most 250 kHz
+     - 141.4 kHz
+     - 139.8 kHz
+     - 139.1 kHz
+     - extracted
+     - S
+   * - f0 at code pair 127
+     - at least 1000 kHz
+     - 1398 kHz
+     - 1185 kHz
+     - 1686 kHz
+     - extracted
+     - S
+   * - f0 at code pair 26
+     - 950 to 1050 kHz, tt
+     - 981.0 kHz
+     - 847.2 kHz
+     - 1144.8 kHz
+     - extracted
+     - S
+   * - Q at code pair 26
+     - 0.85 to 1.2
+     - 0.985
+     - 0.976
+     - 0.991
+     - extracted
+     - S
+   * - Gain at f0
+     - -2 to +1 dB
+     - +0.12 dB
+     - -0.15 dB
+     - +0.30 dB
+     - extracted
+     - S
+   * - Rejection at 5 f0
+     - at least 12 dB (own row)
+     - 13.7 dB
+     - 13.5 dB
+     - 14.0 dB
+     - extracted
+     - S
+   * - Q, each of 30 mismatch samples
+     - 0.85 to 1.2, tt (own row)
+     - 0.958 to 1.002
+     -
+     -
+     - extracted
+     - S
+   * - Gain at f0, each of 30 mismatch samples
+     - -2 to +1 dB, tt (own row)
+     - -0.30 to +0.51 dB
+     -
+     -
+     - extracted
+     - S
+   * - Output offset current, mean + 3 sigma of 30 samples
+     - at most 400 nA, tt (stretch 150 nA)
+     - 349 nA
+     -
+     -
+     - extracted
+     - S
+   * - THD, 5 uA peak at f0, code pair 26
+     - at most -36 dB
+     - -45.5 dB
+     - -41.5 dB
+     - -45.7 dB
+     - extracted
+     - S
+   * - THD, 5 uA peak at f0, code pair 127
+     - at most -36 dB (own row)
+     - -32.7 dB
+     - -29.8 dB
+     - -38.3 dB
+     - extracted
+     - S
+   * - READY after PD falls, code pair 26
+     - at most 20 us
+     - 12.00 us
+     - 12.00 us
+     - 12.00 us
+     - extracted
+     - S
+   * - Amplitude error at READY, code pair 26
+     - at most 2 %
+     - 0.00001 %
+     - 0.0024 %
+     - 0.0001 %
+     - extracted
+     - S
+   * - READY after PD falls, code pair 2 (250 kHz)
+     - at most 20 us (own row)
+     - 12.00 us
+     - 12.00 us
+     - 12.00 us
+     - extracted
+     - S
+   * - Amplitude error at READY, code pair 2 (250 kHz)
+     - at most 2 % (own row)
+     - 0.158 %
+     - 0.123 %
+     - 0.167 %
+     - extracted
+     - S
+   * - Power-down supply current, CLK running
+     - at most 200 nA
+     - 5.3 nA
+     - 1.0 nA
+     - 16.4 nA
+     - extracted
+     - S
+   * - Active power, code pair 26
+     - at most 500 uW, tt
+     - 388 uW
+     -
+     -
+     - extracted
+     - S
+   * - Least phase margin, 0 to 20 pF from CM to VSS
+     - at least 45 deg
+     - 64.5 deg
+     - 64.3 deg
+     - 57.9 deg
+     - extracted
+     - S
+   * - Bias start-up after PD falls or VDD ramps
+     - at most 5 us
+     - 3.96 us
+     - 3.94 us
+     - 3.99 us
+     - extracted
+     - S
+   * - LP gain at f0/10
+     - -2 to +1 dB (own row)
+     - -0.08 dB
+     - -0.12 dB
+     - -0.10 dB
+     - extracted
+     - S
+   * - LP phase at f0/10
+     - 160 to 180 deg (own row)
+     - 173.1 deg
+     - 171.9 deg
+     - 173.9 deg
+     - extracted
+     - S
+   * - BR gain at f0/10
+     - -2 to +1 dB (own row)
+     - -0.18 dB
+     - -0.25 dB
+     - -0.18 dB
+     - extracted
+     - S
+   * - BR gain at 3 f0
+     - -2 to +1 dB (own row)
+     - +0.17 dB
+     - +0.05 dB
+     - +0.23 dB
+     - extracted
+     - S
+   * - BR notch depth below the f0/10 gain
+     - at least 20 dB (own row)
+     - 42.6 dB
+     - 40.7 dB
+     - 44.6 dB
+     - extracted
+     - S
+   * - DAC error at code 127, output at 0.15 V
+     - -2 to +2 % (own row)
+     - -0.80 %
+     - -0.74 %
+     - -0.98 %
+     - schematic
+     - S
+   * - Output noise density at 1 MHz, code pair 26
+     - none
+     - 17.2 pA/rtHz
+     - 15.5 pA/rtHz
+     - 18.1 pA/rtHz
+     - extracted, estimate
+     - N
+   * - Output noise, 10 kHz to 10 MHz, code pair 26
+     - none
+     - 33.4 nA rms
+     - 28.9 nA rms
+     - 39.6 nA rms
+     - extracted, estimate
+     - N
+   * - Model f0 against the extracted core, code pair 26
+     - at most 5 %
+     - pending
+     - pending
+     - pending
+     - model
+     - M
+   * - f0 shift for Q from 1 to 2 at constant IS1 IS2
+     - at most 3 % (stretch)
+     - pending
+     - pending
+     - pending
+     - model
+     - M
+
+Tuning and code map
+-------------------
+
+f0 against the code pair is taken from the Verilog-A model of the drawn core
+at each corner (``make codemap``).
+
+.. figure:: f0_codes.png
+
+   f0 at the Q = 1 code pairs at tt, ss_cold and ff_hot, model (make
+   codemap, run pending).
+
+The permitted input peak at f0 per code pair is the code map's peak_ua,
+listed below for the pairs of the BP figure. The full map covers every code
+from 1 to 127. The values are pending until the code map is run.
+
+.. list-table:: Permitted input peak at f0, model
+   :header-rows: 1
+
+   * - Code pair
+     - tt (uA)
+     - ss_cold (uA)
+     - ff_hot (uA)
+   * - 1, 1
+     - pending
+     - pending
+     - pending
+   * - 6, 6
+     - pending
+     - pending
+     - pending
+   * - 13, 13
+     - pending
+     - pending
+     - pending
+   * - 26, 26
+     - pending
+     - pending
+     - pending
+   * - 52, 52
+     - pending
+     - pending
+     - pending
+   * - 127, 127
+     - pending
+     - pending
+     - pending
+
+.. figure:: bp_response.png
+
+   BP response at the code pairs 1, 6, 13, 26, 52 and 127, extracted core, tt
+   (signoff sim signoff/datasheet/datasheet.toml bp_codes --corner tt
+   --samples 0, 2026-12-24).
+
+.. list-table:: BP response at the code pairs of the figure, extracted core, tt
+   :header-rows: 1
+
+   * - Code pair
+     - f0 (kHz)
+     - Q
+     - Gain at f0 (dB)
+   * - 1, 1
+     - 141.4
+     - 0.974
+     - -0.07
+   * - 6, 6
+     - 539.6
+     - 1.014
+     - +0.23
+   * - 13, 13
+     - 781.2
+     - 1.002
+     - +0.21
+   * - 26, 26
+     - 981.0
+     - 0.985
+     - +0.12
+   * - 52, 52
+     - 1153.9
+     - 0.967
+     - -0.01
+   * - 127, 127
+     - 1398.2
+     - 0.936
+     - -0.21
+
+f0 rises steeply at low codes and flattens above code 26, because the
+degeneration of the OTAs caps their transconductance. Q falls slightly at the
+top codes. Far above f0 the response has a shoulder near 25 MHz, about 27 dB
+(code 127) to 38 dB (code 1) below the gain at f0.
+
+Distortion
+----------
+
+THD_TEXT
+
+.. figure:: thd_peak.png
+
+   THD against the input peak at f0 of the code pairs 1, 26 and 127,
+   extracted core, tt (signoff sim signoff/datasheet/datasheet.toml thd_sweep
+   --corner tt --samples 0, 2026-12-24).
+
+Noise
+-----
+
+The output noise is an estimate from a small-signal .noise analysis about
+the operating point at code pair 26. ngspice has no periodic noise analysis
+and its devices are silent in transient, so neither the clock nor large
+signals are accounted for. The electrode's 100 kOhm is included and adds
+0.41 pA/rtHz at the input. The totals in the table are integrated from
+10 kHz to 10 MHz.
+
+- The density peaks near f0 at about 17 pA/rtHz (tt) and falls to a floor of
+  about 8 to 11 pA/rtHz above 5 MHz, so a wider bandwidth after the filter
+  adds noise.
+- Against a 5 uA peak input (3.5 uA rms) the total gives about 40 dB of
+  signal to noise at tt and 39 dB at ff_hot.
+
+.. figure:: noise.png
+
+   Output noise current density at the code pair 26, extracted core, an
+   estimate from .noise (signoff sim signoff/datasheet/datasheet.toml noise
+   --corner tt,ss_cold,ff_hot --samples 0, 2026-12-24).

@@ -66,8 +66,9 @@ The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by t
 | `make layout` | draws the filter core into `build/gds/core.gds` (also part of `make build`) |
 | `make picture` | renders `doc/core_layout.png` from the built GDS with KLayout |
 | `make crossings` | runs each block's short bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
+| `make datasheet` | runs the curve benches of `signoff/datasheet/datasheet.toml` outside CI and draws the plots of `doc/datasheet.rst` from them and from the code map |
 
-Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The targets need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest (and matplotlib for `make datasheet`), and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
 ## Pins
 
@@ -98,6 +99,6 @@ The input peak at f0 should stay below about IS/4, and never above 5 uA, where t
 | `meas/` | measurement code for the benches' data files, with tests in `tests/` |
 | `tools/` | the gm/ID table extractor, the DAC netlist generator, the sequencer's netlister and the layout picture script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design-failure notes |
+| `doc/` | datasheet, design review, crossings and design-failure notes |
 
 `spice/idac.spice` is typed out by `tools/gen_idac.py`, which holds the sizes and their reasons; `make test` checks that the committed netlist equals its output. The CCTA netlists are hand-written, one instance per drawn finger.
