@@ -185,6 +185,9 @@ labels such a mixed netlist schematic). The runs are:
 - M: the model bench of the same configuration, not yet run (the model rows
   are pending)
 
+The plots are drawn by ``make datasheet`` from the runs named in their
+captions.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 20 11 11 11 10 7
@@ -493,7 +496,48 @@ top codes. Far above f0 the response has a shoulder near 25 MHz, about 27 dB
 Distortion
 ----------
 
-THD_TEXT
+The THD at f0 was run on the transistors at three code pairs and six input
+peaks, at tt. Each tone runs for 20 periods and the THD is taken over the
+last 10, up to the tenth harmonic.
+
+.. list-table:: THD at f0 against the input peak, extracted core, tt
+   :header-rows: 1
+
+   * - Input peak
+     - Code pair 1, 141 kHz
+     - Code pair 26, 976 kHz
+     - Code pair 127, 1395 kHz
+   * - 0.25 uA
+     - -34.7 dB
+     - -72.0 dB
+     - -59.2 dB
+   * - 0.5 uA
+     - -27.4 dB
+     - -66.0 dB
+     - -53.2 dB
+   * - 1 uA
+     - -17.2 dB
+     - -60.0 dB
+     - -47.2 dB
+   * - 2 uA
+     - -11.1 dB
+     - -54.0 dB
+     - -41.1 dB
+   * - 5 uA
+     - -8.8 dB
+     - -45.5 dB
+     - -32.7 dB
+   * - 8 uA
+     - -8.1 dB
+     - -36.7 dB
+     - -27.0 dB
+
+At the 1 MHz code the 5 uA peak of the specification has 9.5 dB of margin
+at tt. At the top code the THD grows by 6 dB for each doubling of the peak,
+as a second harmonic does, and crosses -36 dB between 2 and 5 uA (near
+3.6 uA by interpolation). At code pair 1 each tail carries about 0.7 uA, and
+even 0.25 uA misses -36 dB, so the permitted peak there is below 0.25 uA.
+The code map gives the permitted peak for every code.
 
 .. figure:: thd_peak.png
 

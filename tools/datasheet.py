@@ -152,6 +152,8 @@ def plot_thd(build, out):
         peaks = [float(peak) for peak in THD_PEAKS_UA]
         axis.semilogx(peaks, values, marker="o", label=f"code {code}, {frequency / 1e3:.0f} kHz")
     axis.axhline(THD_LIMIT_DB, color="grey", linestyle="--", linewidth=0.8)
+    axis.minorticks_off()
+    axis.set_xticks([float(peak) for peak in THD_PEAKS_UA], labels=THD_PEAKS_UA)
     axis.set_xlabel("input peak at f0 (uA)")
     axis.set_ylabel("THD (dB)")
     axis.grid(True, alpha=0.3)
