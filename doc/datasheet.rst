@@ -145,8 +145,8 @@ Use rules
   is compensated for that range with the electrode attached.
 - The input peak at f0 must stay below the permitted peak of the selected
   code. The conveyors and Z copies are class A, so the usable input falls
-  with the tail current, to about IS/4 at low codes. At the top codes 5 uA
-  already misses the THD limit (see below).
+  with the tail current (below 0.25 uA at code pair 1). At the top codes
+  5 uA already misses the THD limit (see below).
 - The wake timing is shown by the wake runs in BP mode at the 1 MHz and
   250 kHz codes (26 and 2). A change of code or mode while PD is low does
   not lower READY, so the host must then allow the filter to settle itself.
@@ -154,10 +154,11 @@ Use rules
 Wake-up
 -------
 
-When PD falls, the sequencer releases PDA at once, holds nodes A and B at
-VCM with CLAMP for 4 us (32 CLK cycles) while the bias starts, and raises
-READY 12 us (96 CLK cycles) after PD falls. PD high at any time powers down
-every block and clears the sequencer.
+When PD falls, the sequencer releases PDA after two CLK cycles, which
+synchronise the release. CLAMP holds nodes A and B at VCM while the bias
+starts and is released 4 us (32 CLK cycles) after PD falls. READY rises
+12 us (96 CLK cycles) after PD falls. PD high at any time powers down every
+block and clears the sequencer.
 
 .. figure:: wake.png
 
@@ -402,6 +403,14 @@ captions.
      - pending
      - model
      - M
+
+Two figures miss. THD at the top code pair for a 5 uA peak is -32.7 dB at tt
+and -29.8 dB at ss_cold. Our own row holds the top code to the
+specification's -36 dB, and it misses because the transconductor half tails
+run near triode at code 127 and add second harmonic. The permitted input peak therefore falls below 5 uA at the high
+codes. This row stands in the project's pending list with its three
+attempts. The stretch offset (150 nA) is missed at 349 nA, which gates
+nothing but is printed by every run.
 
 Tuning and code map
 -------------------
