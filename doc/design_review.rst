@@ -90,8 +90,9 @@ First review
      - degrades margin
      - Use rule: PD is high while VDD ramps.
      - startup bench ramps VDD with PD high and then releases PD: 4.4 us to
-       settle. The sequencer's reset test in Icarus comes with the logic
-       bench, which is not built yet (pending).
+       settle. The sequencer's reset test holds PD high from time zero in
+       Icarus, on the RTL and on the mapped cells: no unknown output
+       (``signoff sim signoff/kulbiquad.toml seq``, 2026-12-24).
    * - R9
      - 5 uA peak at the 250 kHz code clips both OTAs, whose tails are 1.3 to
        5 uA.
