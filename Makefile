@@ -2,11 +2,11 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq netlists layout picture sim test pytest signoff crossings clean
+.PHONY: all build gmid seq netlists layout model picture sim test pytest signoff crossings codemap clean
 
 all: build
 
-build: gmid seq netlists layout
+build: gmid seq netlists layout model
 
 # SIZING TABLES
 gmid: build/gmid/.done
@@ -41,6 +41,12 @@ netlists:
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) layout/core.py
+
+# VERILOG-A MODEL
+model: build/model/ccta.osdi
+build/model/ccta.osdi: model/ccta.va
+	mkdir -p build/model
+	openvaf model/ccta.va -o $@
 
 # LAYOUT PICTURE
 # doc/core_layout.png is made from the built GDS by this target and committed.

@@ -1,0 +1,49 @@
+* Model of the drawn core, pin for pin. The .model cards ccta1_model and
+* ccta2_model and the extra node admittances come from the characterisation
+* (model_params.spice in the bench's run folder).
+
+.subckt core_model VCM X1 XS1 ZP1 ON1 X2 XS2 ON2 ZP2 ZN2 OUT CA CB IS1 IS2 IB2 IB3 EN3 PDA CLAMP VDD VSS
+
+* CONVEYOR TRANSCONDUCTANCE AMPLIFIERS
+* ccta1 has one Z copy, so its two inverted copies are parked on VCM with zero gain.
+N1 VCM X1 ZP1 VCM VCM ON1 IS1 EN3 VDD VSS ccta1_model
+N2 VCM X2 ZP2 ZN2 OUT ON2 IS2 VDD VDD VSS ccta2_model
+
+* INTEGRATING CAPACITORS
+XC1A CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1B CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1C CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1D CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1E CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1F CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1G CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC1H CA VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2A CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2B CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2C CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2D CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2E CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2F CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2G CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+XC2H CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75
+
+* EXTRA NODE ADMITTANCES
+* Measured at f0 on the extracted core as transistor minus model: OTA gates,
+* Z drains, clamps and wiring. Either sign can come out of the fit.
+CXA CA VSS {cxa}
+GXA CA VCM CA VCM {gxa}
+CXB CB VSS {cxb}
+GXB CB VCM CB VCM {gxb}
+CXBA CB CA {cxba}
+
+* PINS WITH NO MODEL
+* The bias inputs see a diode-like load and the sense and control pins a leak,
+* so every pin of the drawn core has a DC path.
+RIB2 IB2 VSS 150k
+RIB3 IB3 VSS 150k
+RXS1 XS1 VSS 1G
+RXS2 XS2 VSS 1G
+RPDA PDA VSS 1G
+RCLAMP CLAMP VSS 1G
+
+.ends core_model
