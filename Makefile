@@ -74,6 +74,20 @@ crossings: build
 	done; wait
 	@cat build/crossings/*.log | grep -E "^(row|[a-z_]+ [a-z_]+:)" || true
 
+# CODE MAP, OUTSIDE CI
+# The model is characterised on the extracted core at each corner by the model
+# bench, then run over every code. Writes build/codemap/codemap.csv.
+CODEMAP_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS := build/signoff/kulbiquad.sim.model/spec/model
+codemap: build
+	@for corner in $(CODEMAP_CORNERS); do \
+	  signoff sim signoff/kulbiquad.toml model --corner $$corner || exit 1; \
+	  mkdir -p build/codemap/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/header.spice $(MODEL_RUNS)/$$corner/model_params.spice \
+	    $(MODEL_RUNS)/$$corner/model_params.txt build/codemap/$$corner/ || exit 1; \
+	done
+	$(PYTHON) model/codemap.py build/codemap
+
 # CI
 test: build pytest signoff
 

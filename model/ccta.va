@@ -5,7 +5,7 @@
 
 module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     inout y, x, zp, zn, zn2, on, is, en, vdd, vss;
-    electrical y, x, zp, zn, zn2, on, is, en, vdd, vss, xb;
+    electrical y, x, zp, zn, zn2, on, is, en, vdd, vss, xb, copy_lag, ota_lag;
     branch (x, xb) port;
 
     // X PORT
@@ -28,6 +28,7 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     parameter real ezp = 0;                         // DC error current of each copy (A)
     parameter real ezn = 0;
     parameter real ezn2 = 0;
+    parameter real tz = 0 from [0:inf);             // copy pole, X to every Z (s)
     parameter real ven = 0.9;                       // enable threshold (V)
 
     // TRANSCONDUCTOR
@@ -39,13 +40,18 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     parameter real vos = 0;                         // input offset (V)
     parameter real go = 0 from [0:inf);
     parameter real co = 0 from [0:inf);
+    parameter real tp = 0 from [0:inf);             // output pole (s)
 
     // TAIL
     parameter real vtail = 0.3;                     // IS pin voltage at zero current (V)
     parameter real rtail = 5e3 from (0:inf);        // IS pin voltage drop per ampere (Ohm)
     parameter real imin = 1e-9 from (0:inf);        // floor of the tail current (A)
 
-    real enable, sense, bias_slope, copy, tail, gm, vl, vd;
+    // The two lag nodes carry a current as a voltage, 1 V for 10 uA, so they
+    // stay well above the voltage tolerance.
+    parameter real lag_scale = 1e5;
+
+    real enable, sense, bias_slope, copy, tail, gm, vl, vd, ota;
 
     analog function real smooth_max;
         input u, width;
@@ -66,6 +72,8 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
         sense = I(port);
         bias_slope = 0.5 * (1 + 1 / sqrt(1 + knee * knee));
         copy = enable * (smooth_max(1 + sense / ib, knee) - smooth_max(1, knee)) * ib / bias_slope;
+        I(copy_lag, vss) <+ V(copy_lag, vss) - lag_scale * copy + tz * ddt(V(copy_lag, vss));
+        copy = V(copy_lag, vss) / lag_scale;
         I(zp, vss) <+ -(alpha_zp * copy + enable * ezp) + gzp * V(zp, y) + czp * ddt(V(zp, vss));
         I(zn, vss) <+ -(alpha_zn * copy + enable * ezn) + gzn * V(zn, y) + czn * ddt(V(zn, vss));
         I(zn2, vss) <+ -(alpha_zn2 * copy + enable * ezn2) + gzn2 * V(zn2, y) + czn2 * ddt(V(zn2, vss));
@@ -81,6 +89,8 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
         gm = 1 / smooth_max(gm_a / tail + gm_b / sqrt(tail) + gm_r + gm_c * sqrt(tail), 100);
         vl = kvl * tail / gm;
         vd = V(y, zp) - vos;
-        I(on, vss) <+ -gm * vl * tanh(vd / vl) + go * V(on, y) + co * ddt(V(on, vss));
+        ota = gm * vl * tanh(vd / vl);
+        I(ota_lag, vss) <+ V(ota_lag, vss) - lag_scale * ota + tp * ddt(V(ota_lag, vss));
+        I(on, vss) <+ -V(ota_lag, vss) / lag_scale + go * V(on, y) + co * ddt(V(on, vss));
     end
 endmodule

@@ -206,7 +206,9 @@ alter @vzp1[acmag] = 1
 ac lin 3 1k {f0}
 let yr = -real(i(vzp1))
 let yi = -imag(i(vzp1))
-wrdata y_zp1.txt yr yi
+let tr = -real(i(von1))
+let ti = -imag(i(von1))
+wrdata y_zp1.txt yr yi tr ti
 alter @vzp1[acmag] = 0
 alter @von1[acmag] = 1
 ac lin 3 1k {f0}
@@ -218,7 +220,9 @@ alter @vzp2[acmag] = 1
 ac lin 3 1k {f0}
 let yr = -real(i(vzp2))
 let yi = -imag(i(vzp2))
-wrdata y_zp2.txt yr yi
+let tr = -real(i(von2))
+let ti = -imag(i(von2))
+wrdata y_zp2.txt yr yi tr ti
 alter @vzp2[acmag] = 0
 alter @vzn2[acmag] = 1
 ac lin 3 1k {f0}
@@ -242,7 +246,9 @@ alter @ix2[acmag] = 1
 ac lin 3 1k {f0}
 let zr = real(v(x2))
 let zi = imag(v(x2))
-wrdata z_x2.txt zr zi
+let hr = real(i(vzn2))
+let hi = imag(i(vzn2))
+wrdata z_x2.txt zr zi hr hi
 alter @ix2[acmag] = 0
 
 * CCTA1 CONVEYOR, EN3 SET
@@ -257,7 +263,9 @@ alter @ix1[acmag] = 1
 ac lin 3 1k {f0}
 let zr = real(v(x1))
 let zi = imag(v(x1))
-wrdata z_x1.txt zr zi
+let hr = real(i(vzp1))
+let hi = imag(i(vzp1))
+wrdata z_x1.txt zr zi hr hi
 """)
 
 
@@ -329,6 +337,13 @@ def fit_copies(table, names):
     return values
 
 
+def lag(transfer, omega):
+    """Time constant of the single pole that gives the phase lag of a transfer."""
+    if transfer.real <= 0:
+        raise BenchError("transfer at f0 is not in phase with its DC value")
+    return -math.atan2(transfer.imag, transfer.real) / omega
+
+
 def characterise(folder, op, f0):
     tables = run_deck(folder, "characterise", characterise_deck(op, f0), CHARACTERISE_OUTPUTS)
     omega = 2 * math.pi * f0
@@ -354,12 +369,19 @@ def characterise(folder, op, f0):
         low, high = admittance(tables[table])
         target["g" + port] = low.real
         target["c" + port] = high.imag / omega
-    for target, table in [(one, "z_x1.txt"), (two, "z_x2.txt")]:
+    # Excess phase at f0 as a single pole: the OTA's transfer with its output
+    # held, and the copy that closes the loop against I_X.
+    for target, table in [(one, "y_zp1.txt"), (two, "y_zp2.txt")]:
+        transfer = tables[table]["tr"][-1] + 1j * tables[table]["ti"][-1]
+        target["tp"] = lag(transfer, omega)
+    for target, table, copy in [(one, "z_x1.txt", "alpha_zp"), (two, "z_x2.txt", "alpha_zn")]:
         impedance = tables[table]["zr"] + 1j * tables[table]["zi"]
         if len(impedance) != 3:
             raise BenchError(f"{table} has {len(impedance)} points, not 3")
         target["rx_ac"] = impedance[0].real
         target["lx"] = impedance[-1].imag / omega
+        transfer = tables[table]["hr"][-1] + 1j * tables[table]["hi"][-1]
+        target["tz"] = lag(transfer / target[copy], omega)
     return one, two, fits
 
 
@@ -367,8 +389,8 @@ def characterise(folder, op, f0):
 
 CARD_KEYS = ["rx", "lx", "vox", "ib", "alpha_zp", "alpha_zn", "alpha_zn2", "gzp", "gzn", "gzn2",
              "czp", "czn", "czn2", "ezp", "ezn", "ezn2", "gm_a", "gm_b", "gm_r", "gm_c", "kvl", "vos", "go", "co",
-             "vtail", "rtail"]
-NON_NEGATIVE = ["lx", "gzp", "gzn", "gzn2", "czp", "czn", "czn2", "go", "co"]
+             "vtail", "rtail", "tp", "tz"]
+NON_NEGATIVE = ["tp", "tz", "lx", "gzp", "gzn", "gzn2", "czp", "czn", "czn2", "go", "co"]
 
 
 def card(name, values, vdd):

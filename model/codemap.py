@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from meas.data import MeasError, read_table  # noqa: E402
+from meas.figures import bandpass, thd  # noqa: E402
+
+OSDI = os.path.join(ROOT, "build", "model", "ccta.osdi")
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CODE = 26
+CODES = range(1, 128)
+THD_LIMIT = -36.0
+AMPLITUDES = [0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 10e-6, 13e-6,
+              16e-6, 20e-6, 30e-6, 50e-6]
+SETTLE_PERIODS = 12
+THD_PERIODS = 4
+MAX_PARALLEL = 3
+
+
+class MapError(Exception):
+    pass
+
+
+def read_params(folder):
+    values = {}
+    with open(os.path.join(folder, "model_params.txt")) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 2:
+                raise MapError(f"{folder}/model_params.txt: unparsed line '{line.strip()}'")
+            values[fields[0]] = fields[1]
+    for key in ("op.vcm", "op.vout", "op.is1", "transistor.f0_khz"):
+        if key not in values:
+            raise MapError(f"{folder}/model_params.txt: no {key}")
+    return values
+
+
+def deck(folder, params, body):
+    return f"""kulbiquad codemap: model filter with ideal tails and an ideal input into node A
+.include {folder}/header.spice
+.include {ROOT}/model/core_model.spice
+.include {folder}/model_params.spice
+.param vcm={params['op.vcm']} vout={params['op.vout']} ist1=1u ist2=1u amp=0 freq=1meg
+VDD vdd 0 {{vdd}}
+VVCM vcm 0 {{vcm}}
+IIB2 vdd ib2 5u
+IIB3 vdd ib3 5u
+VEN3 en3 0 0
+VPDA pda 0 0
+VCLAMP clamp 0 0
+ITAIL1 is1 0 {{ist1}}
+ITAIL2 is2 0 {{ist2}}
+ISIG vcm a dc 0 ac 1 sin(0 {{amp}} {{freq}})
+VOUT out 0 {{vout}}
+XMODEL vcm x1 x1 b a x2 x2 x2 a b out a b is1 is2 ib2 ib3 en3 pda clamp vdd 0 core_model
+.control
+pre_osdi {OSDI}
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    result = subprocess.run(["ngspice", "-b", path, "-o", log], cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MapError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    with open(log, errors="replace") as handle:
+        for line in handle:
+            lower = line.strip().lower()
+            if lower.startswith("error") or "singular matrix" in lower or "timestep too small" in lower:
+                raise MapError(f"{name}: {line.strip()} (see {log})")
+
+
+# AC OVER CODE PAIRS
+
+def code_pairs():
+    """Q = 1 pairs, then pairs at about the same IS1 IS2 with code 1 above code 2."""
+    pairs = [(code, code) for code in CODES]
+    seen = set(pairs)
+    for code in CODES:
+        for code2 in range(code - 1, 0, -1):
+            code1 = round(code * code / code2)
+            if code1 > CODES[-1]:
+                break
+            if (code1, code2) not in seen:
+                seen.add((code1, code2))
+                pairs.append((code1, code2))
+    return pairs
+
+
+def ac_map(folder, params, pairs):
+    unit = float(params["op.is1"]) / CODE
+    lines = []
+    for index, (code1, code2) in enumerate(pairs):
+        lines += [f"alterparam ist1={code1 * unit:.6g}", f"alterparam ist2={code2 * unit:.6g}", "reset",
+                  "ac dec 60 10k 30meg", "let hr = real(i(vout))", "let hi = imag(i(vout))",
+                  f"wrdata ac_{index}.txt hr hi", "destroy all"]
+    run(folder, "ac_map", deck(folder, params, "\n".join(lines)))
+    results = []
+    for index, pair in enumerate(pairs):
+        table = read_table(os.path.join(folder, f"ac_{index}.txt"))
+        gain = table["hr"] + 1j * table["hi"]
+        results.append(bandpass(table["frequency"], gain))
+    return unit, results
+
+
+# PERMITTED INPUT PEAK
+
+def thd_curve(folder, params, code, unit, f0):
+    lines = [f"alterparam ist1={code * unit:.6g}", f"alterparam ist2={code * unit:.6g}",
+             f"alterparam freq={f0:.6g}"]
+    step = 1 / (256 * f0)
+    for index, amplitude in enumerate(AMPLITUDES):
+        lines += [f"alterparam amp={amplitude:.6g}", "reset",
+                  f"tran {step:.6g} {SETTLE_PERIODS / f0:.6g} 0 {step:.6g}",
+                  "let iout = i(vout)", f"wrdata thd_{code}_{index}.txt iout", "destroy all"]
+    run(folder, f"thd_{code}", deck(folder, params, "\n".join(lines)))
+    curve = []
+    for index in range(len(AMPLITUDES)):
+        table = read_table(os.path.join(folder, f"thd_{code}_{index}.txt"))
+        curve.append(thd(table["time"], table["iout"], f0, THD_PERIODS))
+    return curve
+
+
+def permitted_peak(curve):
+    """Input peak where THD reaches the limit, interpolated on log amplitude."""
+    for index, value in enumerate(curve):
+        if value > THD_LIMIT:
+            if index == 0:
+                return AMPLITUDES[0]
+            low, high = curve[index - 1], value
+            share = (THD_LIMIT - low) / (high - low)
+            return math.exp(math.log(AMPLITUDES[index - 1])
+                            + share * (math.log(AMPLITUDES[index]) - math.log(AMPLITUDES[index - 1])))
+    return None
+
+
+def corner_map(base, corner):
+    folder = os.path.join(base, corner)
+    params = read_params(folder)
+    pairs = code_pairs()
+    unit, results = ac_map(folder, params, pairs)
+    by_pair = dict(zip(pairs, results))
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        curves = dict(zip(CODES, pool.map(lambda code: thd_curve(folder, params, code, unit, by_pair[(code, code)][0]),
+                                          CODES)))
+    rows = []
+    for pair, (f0, q, gain_db) in zip(pairs, results):
+        code1, code2 = pair
+        if code1 != code2 and q > 2:
+            continue
+        peak = ""
+        if code1 == code2:
+            found = permitted_peak(curves[code1])
+            peak = f"{found * 1e6:.3g}" if found is not None else f">{AMPLITUDES[-1] * 1e6:.3g}"
+        rows.append([corner, code1, code2, f"{f0 / 1e3:.5g}", f"{q:.4g}", f"{gain_db:.4g}", peak])
+    five = AMPLITUDES.index(5e-6)
+    checks = {"thd_127_5ua_db": curves[127][five]}
+    return rows, checks
+
+
+def main():
+    base = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "codemap")
+    if not os.path.isfile(OSDI):
+        print(f"codemap: {OSDI} is missing, run make build", file=sys.stderr)
+        return 2
+    rows, checks = [], {}
+    try:
+        for corner in CORNERS:
+            corner_rows, checks[corner] = corner_map(base, corner)
+            rows += corner_rows
+    except (MapError, MeasError, OSError, KeyError) as error:
+        print(f"codemap: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(base, "codemap.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "code1", "code2", "f0_khz", "q", "gain_db", "peak_ua"])
+        writer.writerows(rows)
+    for corner in CORNERS:
+        table = {(row[1], row[2]): row for row in rows if row[0] == corner}
+        for code in (1, CODE, 127):
+            _, _, _, f0, q, gain, peak = table[(code, code)]
+            print(f"{corner} code {code}: f0 {f0} kHz, Q {q}, gain {gain} dB, peak {peak} uA")
+        print(f"{corner} code 127: THD at 5 uA {checks[corner]['thd_127_5ua_db']:.1f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
