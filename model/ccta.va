@@ -10,7 +10,7 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
 
     // X PORT
     parameter real rx = 100 from (0:inf);           // X resistance at DC (Ohm)
-    parameter real lx = 0 from [0:inf);             // rx over the X loop's crossover (H)
+    parameter real lx = 0 from [0:inf);             // X inductance at f0, from the X loop's falling gain (H)
     parameter real vox = 0;                         // X offset from Y (V)
 
     // Z COPIES

@@ -178,7 +178,7 @@ def corner_map(base, corner):
 
 
 def main():
-    base = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "codemap")
+    base = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "codemap"))
     if not os.path.isfile(OSDI):
         print(f"codemap: {OSDI} is missing, run make build", file=sys.stderr)
         return 2

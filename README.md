@@ -66,6 +66,7 @@ The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by t
 | `make layout` | draws the filter core into `build/gds/core.gds` (also part of `make build`) |
 | `make picture` | renders `doc/core_layout.png` from the built GDS with KLayout |
 | `make crossings` | runs each block's short bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
+| `make codemap` | characterises the Verilog-A model on the extracted core at tt, ss_cold and ff_hot and runs it over every code, outside CI, into `build/codemap/codemap.csv` (`doc/model.rst`) |
 
 Both need ngspice, Yosys (with `read_slang`), Icarus Verilog, Magic, Netgen, KLayout, Python 3 with numpy, gdstk and pytest, and the sky130A kit under `$PDK_ROOT`. They also need `signoff`, the project's sign-off tool, installed on the machine. The macro is signed off only when the last line of `signoff run` is `SIGNOFF PASS`; `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
@@ -93,11 +94,12 @@ The input peak at f0 should stay below about IS/4, and never above 5 uA, where t
 |---|---|
 | `spice/` | one subcircuit per block (`splitter`, `ccta1`, `ccta2`, `idac`, `bias`), the drawn leaf `core` (both CCTAs, C1 and C2) and the top `kulbiquad.spice` |
 | `layout/` | the gdstk script that draws the core from Magic's device generators (`core.py`, with the CCTA regions and the capacitor array) |
+| `model/` | the Verilog-A CCTA model, the model core netlist, the model bench's characterisation script and the code map script |
 | `rtl/` | the wake-up sequencer |
 | `benches/` | ngspice decks, one per figure group, and their shared fixture |
 | `meas/` | measurement code for the benches' data files, with tests in `tests/` |
 | `tools/` | the gm/ID table extractor, the DAC netlist generator, the sequencer's netlister and the layout picture script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design-failure notes |
+| `doc/` | design review, design-failure notes and the model |
 
 `spice/idac.spice` is typed out by `tools/gen_idac.py`, which holds the sizes and their reasons; `make test` checks that the committed netlist equals its output. The CCTA netlists are hand-written, one instance per drawn finger.
