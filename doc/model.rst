@@ -74,7 +74,8 @@ both CCTAs open-loop, in one deck:
 - ``kvl`` and ``vos`` from a DC sweep of the input over +-0.4 V at the code 26
   tail.
 - rX, V_OX, the copy gains, the copy DC errors and ``ib`` from a DC sweep of
-  I_X from -16 to +12 uA with every Z pin held at VCM (ccta1 with EN3 set).
+  I_X from -16 to +12 uA with every Z pin held at its operating voltage
+  (ccta1 with EN3 set).
 - Conductances at 1 kHz and capacitances at f0 from an AC run on each Z and O
   pin. L_X from the X impedance at f0.
 - ``tp`` from the phase of each OTA's transfer at f0, and ``tz`` from the
@@ -275,8 +276,8 @@ The stretch row is missed by a factor of eight. Q = 2 needs gm1 four times
 gm2, and the degenerated Gm grows far more slowly than I_S (about as
 1/(a/I_S + R)), so the ratio of the tails must be 48 to 107 instead of 4. At
 a constant product the geometric mean of the two Gm then falls, and f0 with
-it. Only a transconductor whose Gm follows I_S linearly would keep f0, and
-that is the weak-inversion OTA the design left for range and linearity. Note
+it. Only a transconductor whose Gm is proportional to I_S over the whole
+range would hold f0 at a constant product. Note
 that the Q = 2 points put one tail at 130 to 190 uA, past the top code, where
 the Gm form is extrapolated (errors in the table above), so these shifts are
 the model's and not a transistor figure. The row is a stretch row, so it
