@@ -14,6 +14,9 @@ sys.path.insert(0, ROOT)
 from meas.data import MeasError, read_table  # noqa: E402
 from meas.figures import bandpass  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import codemap  # noqa: E402
+
 OSDI = os.path.join(ROOT, "build", "model", "ccta.osdi")
 CODE = 26                     # the 1 MHz, Q = 1 code on both DACs
 IB_PIN = 5e-6                 # IB2 and IB3 from the bias block
@@ -105,20 +108,10 @@ wrdata NAME_ac.txt hr hi
 """, osdi)
 
 
-def model_core(params_file, ideal_tails=False):
-    lines = [f".include {ROOT}/model/core_model.spice", f".include {params_file}"]
+def model_core(params_file):
     pins = "VCM X1 XS1 ZP1 ON1 X2 XS2 ON2 ZP2 ZN2 OUT CA CB IS1 IS2 IB2 IB3 EN3 PDA CLAMP VDD VSS"
-    lines.append(f".subckt core {pins}")
-    if ideal_tails:
-        # The DACs still sink their current into a fixed pin voltage, while the
-        # model's tails are ideal sinks that the search moves continuously.
-        lines += ["VDUMP1 IS1 VSS 0.25", "VDUMP2 IS2 VSS 0.25",
-                  "ITAIL1 T1 VSS {ist1}", "ITAIL2 T2 VSS {ist2}",
-                  "XMODEL " + pins.replace("IS1 IS2", "T1 T2") + " core_model"]
-    else:
-        lines.append(f"XMODEL {pins} core_model")
-    lines.append(".ends core")
-    return "\n".join(lines)
+    return "\n".join([f".include {ROOT}/model/core_model.spice", f".include {params_file}",
+                      f".subckt core {pins}", f"XMODEL {pins} core_model", ".ends core"])
 
 
 def run_filter(folder, name, title, core_lines, parameters="", osdi=False):
@@ -471,19 +464,28 @@ def extra_admittance(transistor, model, f0):
 
 # Q SHIFT AT CONSTANT IS1 IS2
 
-def q_at_ratio(folder, index, params_file, product, log_ratio):
+def q_at_ratio(folder, index, op, product, log_ratio):
     ratio = math.exp(log_ratio)
-    tails = f"ist1={math.sqrt(product * ratio):.6g} ist2={math.sqrt(product / ratio):.6g}"
-    f0, q, _, _ = run_filter(folder, f"qshift_{index}", "model filter with ideal tails",
-                             model_core(params_file, ideal_tails=True), tails, osdi=True)
+    name = f"qshift_{index}"
+    body = "\n".join([f"alterparam ist1={math.sqrt(product * ratio):.6g}",
+                      f"alterparam ist2={math.sqrt(product / ratio):.6g}", "reset",
+                      "ac dec 100 100k 10meg", "let hr = real(i(vout))", "let hi = imag(i(vout))",
+                      f"wrdata {name}.txt hr hi"])
+    try:
+        codemap.run(folder, name, codemap.deck(folder, {"op.vcm": op["vcm"], "op.vout": op["vout"]}, body,
+                                                os.environ["SIGNOFF_HEADER"]))
+    except codemap.MapError as error:
+        raise BenchError(str(error)) from None
+    table = read_table(os.path.join(folder, name + ".txt"))
+    f0, q, _ = bandpass(table["frequency"], table["hr"] + 1j * table["hi"])
     return f0, q
 
 
-def solve_q(folder, label, params_file, product, target, start):
+def solve_q(folder, label, op, product, target, start):
     """Count-limited secant on the log of IS1/IS2 for a given Q."""
     points = []
     for step, log_ratio in enumerate(start):
-        f0, q = q_at_ratio(folder, f"{label}_{step}", params_file, product, log_ratio)
+        f0, q = q_at_ratio(folder, f"{label}_{step}", op, product, log_ratio)
         points.append((log_ratio, math.log(q / target), f0, q))
     for step in range(len(start), SECANT_STEPS):
         (x0, g0, _, _), (x1, g1, f1, q1) = points[-2], points[-1]
@@ -492,7 +494,7 @@ def solve_q(folder, label, params_file, product, target, start):
         if g1 == g0:
             break
         x2 = x1 - g1 * (x1 - x0) / (g1 - g0)
-        f0, q = q_at_ratio(folder, f"{label}_{step}", params_file, product, x2)
+        f0, q = q_at_ratio(folder, f"{label}_{step}", op, product, x2)
         points.append((x2, math.log(q / target), f0, q))
     x, _, f0, q = points[-1]
     if abs(q - target) >= Q_TOLERANCE:
@@ -500,11 +502,12 @@ def solve_q(folder, label, params_file, product, target, start):
     return f0, q, x
 
 
-def qshift(folder, params_file, op, diagnostics):
+def qshift(folder, op, diagnostics):
+    """The model core alone, as in the code map, with ideal tails and input."""
     product = op["is1"] * op["is2"]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(solve_q, folder, "q1", params_file, product, 1.0, [0.0, 0.1])
-        high = pool.submit(solve_q, folder, "q2", params_file, product, 2.0, [0.0, math.log(10.0)])
+        low = pool.submit(solve_q, folder, "q1", op, product, 1.0, [0.0, 0.1])
+        high = pool.submit(solve_q, folder, "q2", op, product, 2.0, [0.0, math.log(10.0)])
         low, high = low.result(), high.result()
     if low is None or high is None:
         diagnostics.write("qshift: the secant did not reach Q = 1 and Q = 2 within its step count\n")
@@ -569,7 +572,7 @@ def main():
     # Q SHIFT
     # A stretch figure, so a failure here is logged and leaves the figure out.
     try:
-        shift = qshift(folder, params_file, op, diagnostics)
+        shift = qshift(folder, op, diagnostics)
     except (BenchError, MeasError, KeyError, ValueError) as error:
         diagnostics.write(f"qshift: {error}\n")
         shift = None

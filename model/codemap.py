@@ -44,9 +44,9 @@ def read_params(folder):
     return values
 
 
-def deck(folder, params, body):
+def deck(folder, params, body, header=None):
     return f"""kulbiquad codemap: model filter with ideal tails and an ideal input into node A
-.include {folder}/header.spice
+.include {header or os.path.join(folder, "header.spice")}
 .include {ROOT}/model/core_model.spice
 .include {folder}/model_params.spice
 .param vcm={params['op.vcm']} vout={params['op.vout']} ist1=1u ist2=1u amp=0 freq=1meg
