@@ -239,8 +239,9 @@ not run on the fault.
 Q shift at constant IS1 IS2
 ---------------------------
 
-No code pair reaches Q = 2 at constant IS1 IS2, so the bench uses ideal tails
-in the model filter. It searches the ratio IS1/IS2 with the product held at
+No code pair reaches Q = 2 at constant IS1 IS2, so the bench runs the model
+core alone, as the code map does, with ideal tails and an ideal input current
+into node A. It searches the ratio IS1/IS2 with the product held at
 the code 26 value, by a secant on the log of the ratio, limited to 12 steps,
 once for Q = 1 and once for Q = 2, and prints the f0 shift between them.
 
@@ -254,31 +255,31 @@ once for Q = 1 and once for Q = 2, and prints the f0 shift between them.
      - f0 at Q = 2 (kHz)
      - Q shift (stretch limit 3 %)
    * - tt
-     - 1.03
-     - 977.7
-     - 71.2
-     - 734.5
-     - 24.9 %
+     - 0.99
+     - 976.3
+     - 66.8
+     - 740.0
+     - 24.2 %
    * - ss_cold
-     - 1.14
-     - 844.6
-     - 107
-     - 631.3
-     - 25.3 %
+     - 1.03
+     - 844.1
+     - 94.0
+     - 640.5
+     - 24.1 %
    * - ff_hot
-     - 0.97
-     - 1139.4
-     - 48.0
-     - 861.7
-     - 24.4 %
+     - 0.95
+     - 1137.4
+     - 45.3
+     - 867.7
+     - 23.7 %
 
 The stretch row is missed by a factor of eight. Q = 2 needs gm1 four times
 gm2, and the degenerated Gm grows far more slowly than I_S (about as
-1/(a/I_S + R)), so the ratio of the tails must be 48 to 107 instead of 4. At
+1/(a/I_S + R)), so the ratio of the tails must be 45 to 94 instead of 4. At
 a constant product the geometric mean of the two Gm then falls, and f0 with
 it. Only a transconductor whose Gm is proportional to I_S over the whole
 range would hold f0 at a constant product. Note
-that the Q = 2 points put one tail at 130 to 190 uA, past the top code, where
+that the Q = 2 points put one tail at about 130 to 180 uA, past the top code, where
 the Gm form is extrapolated (errors in the table above), so these shifts are
 the model's and not a transistor figure. The row is a stretch row, so it
 gates nothing and has no pending entry.
