@@ -2,11 +2,11 @@ PYTHON ?= python3
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build gmid seq logic flow netlists layout picture sim test pytest signoff crossings datasheet clean
+.PHONY: all build gmid seq logic flow netlists layout model picture sim test pytest signoff crossings codemap datasheet clean
 
 all: build
 
-build: gmid seq netlists layout
+build: gmid seq netlists layout model
 
 # SIZING TABLES
 gmid: build/gmid/.done
@@ -50,6 +50,12 @@ layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	$(PYTHON) layout/core.py
 
+# VERILOG-A MODEL
+model: build/model/ccta.osdi
+build/model/ccta.osdi: model/ccta.va
+	mkdir -p build/model
+	openvaf model/ccta.va -o $@
+
 # LAYOUT PICTURE
 # doc/core_layout.png is made from the built GDS by this target and committed.
 picture: layout
@@ -75,6 +81,20 @@ crossings: build
 	    done ) & \
 	done; wait
 	@cat build/crossings/*.log | grep -E "^(row|[a-z_]+ [a-z_]+:)" || true
+
+# CODE MAP, OUTSIDE CI
+# The model is characterised on the extracted core at each corner by the model
+# bench, then run over every code. Writes build/codemap/codemap.csv.
+CODEMAP_CORNERS := tt ss_cold ff_hot
+MODEL_RUNS := build/signoff/kulbiquad.sim.model/spec/model
+codemap: build
+	@for corner in $(CODEMAP_CORNERS); do \
+	  signoff sim signoff/kulbiquad.toml model --corner $$corner || exit 1; \
+	  mkdir -p build/codemap/$$corner; \
+	  cp $(MODEL_RUNS)/$$corner/header.spice $(MODEL_RUNS)/$$corner/model_params.spice \
+	    $(MODEL_RUNS)/$$corner/model_params.txt build/codemap/$$corner/ || exit 1; \
+	done
+	$(PYTHON) model/codemap.py build/codemap
 
 # DATASHEET CURVES, OUTSIDE CI
 # Nominal runs at tt (noise also at ss_cold and ff_hot), then the plots into doc/.
