@@ -22,7 +22,7 @@ With C1 on node A and C2 on node B, f0 = sqrt(gm1 gm2 / (C1 C2)) / 2 pi, Q = sqr
 
 ## Results
 
-The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from one `signoff run signoff/kulbiquad.toml` and one `signoff run signoff/core.toml` of the design at commit e40e147 (2026-12-24). Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
+The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from the `signoff run signoff/kulbiquad.toml` of commit a15c592 (2026-12-24, 1119 s on 8 cores shared with other work). The drawn core's DRC and LVS come from the `signoff run signoff/core.toml` of commit e40e147, whose netlists and layout script differ from a15c592 in comments only. Rows marked model are figures of the Verilog-A model (`doc/model.rst`), characterised on the extracted core at the same corner. Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
 
 ![drawn core](doc/core_layout.png)
 
@@ -54,6 +54,9 @@ The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic'
 | amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.158 % | 0.123 % | 0.167 % | extracted |
 | THD, 5 uA at f0 of code 127 | at most -36 dB (own row) | -32.7 dB | -29.8 dB | -38.3 dB | extracted |
 | DAC error at code 127, tail at 0.15 V | -2 to +2 % (own row) | -0.80 % | -0.74 % | -0.98 % | schematic |
+| model f0 at the 1 MHz code | 950 to 1050 kHz, tt (own row) | 977.9 kHz | 845.1 kHz | 1139.5 kHz | model |
+| model f0 against the transistors at the 1 MHz code | at most 5 % | 0.32 % | 0.25 % | 0.46 % | model |
+| f0 shift for Q from 1 to 2 at constant IS1 IS2 | at most 3 % (stretch) | 24.2 % | 24.1 % | 23.7 % | model |
 
 ### Sequencer
 
@@ -67,9 +70,9 @@ The sequencer has its own checks, which no analog corner bears on. `tb/seq_tb.sv
 | worst hold slack, both corners | at least 0 ns | 0.100 ns | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
 | routing violations | 0 | 0 | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
 
-The planted logic fault (`tests/faults/seq_ready_early.patch`, READY one count early) gives 80 failed checks, 40 on the RTL and 40 on the mapped netlist.
+The planted logic fault (`tests/faults/seq_ready_early.patch`, READY one count early) gives 80 failed checks, 40 on the RTL and 40 on the mapped netlist. The same figures came again in the `signoff run` of a15c592.
 
-The planted DAC fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row, and the planted layout fault (`tests/faults/core_c2_unit_open.patch`, one C2 unit left open) by the core's LVS, in the same runs. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.rst`. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+Four planted faults are caught. In the run of a15c592 the DAC fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row, the degeneration fault (`tests/faults/ccta2_degeneration_half.patch`, ccta2's degeneration resistor drawn at half length) by the model's own f0 row, and the logic fault by the sequencer bench. The layout fault (`tests/faults/core_c2_unit_open.patch`, one C2 unit left open) is caught by the core's LVS in the run of `signoff/core.toml`. The degeneration fault moves the transistors and the model together, so the model's f0 error stays small (0.55 %) while its own f0 leaves its band (1228 kHz, `doc/model.rst`). The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.rst`. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
