@@ -180,11 +180,10 @@ In the source column, extracted means the drawn core from its capacitance
 extraction with the splitter, bias and DACs as schematic netlists (signoff
 labels such a mixed netlist schematic). The runs are:
 
-- S: signoff run signoff/kulbiquad.toml, 2026-12-24
+- S: signoff run signoff/kulbiquad.toml of commit a15c592, 2026-12-24
 - N: signoff sim signoff/datasheet/datasheet.toml noise --corner
   tt,ss_cold,ff_hot --samples 0, 2026-12-24
-- M: the model bench of the same configuration, not yet run (the model rows
-  are pending)
+- M: the model bench ``model`` within run S
 
 The plots are drawn by ``make datasheet`` from the runs named in their
 captions.
@@ -389,28 +388,38 @@ captions.
      - 39.6 nA rms
      - extracted, estimate
      - N
+   * - Model f0, code pair 26
+     - 950 to 1050 kHz, tt (own row)
+     - 977.9 kHz
+     - 845.1 kHz
+     - 1139.5 kHz
+     - model
+     - M
    * - Model f0 against the extracted core, code pair 26
      - at most 5 %
-     - pending
-     - pending
-     - pending
+     - 0.32 %
+     - 0.25 %
+     - 0.46 %
      - model
      - M
    * - f0 shift for Q from 1 to 2 at constant IS1 IS2
      - at most 3 % (stretch)
-     - pending
-     - pending
-     - pending
+     - 24.2 %
+     - 24.1 %
+     - 23.7 %
      - model
      - M
 
-Two figures miss. THD at the top code pair for a 5 uA peak is -32.7 dB at tt
-and -29.8 dB at ss_cold. Our own row holds the top code to the
+Three figures miss. THD at the top code pair for a 5 uA peak is -32.7 dB at
+tt and -29.8 dB at ss_cold. Our own row holds the top code to the
 specification's -36 dB, and it misses because the transconductor half tails
-run near triode at code 127 and add second harmonic. The permitted input peak therefore falls below 5 uA at the high
-codes. This row stands in the project's pending list with its three
-attempts. The stretch offset (150 nA) is missed at 349 nA, which gates
-nothing but is printed by every run.
+run near triode at code 127 and add second harmonic. The permitted input peak
+therefore falls below 5 uA at the high codes. This row stands in the
+project's pending list with its three attempts. The stretch offset (150 nA)
+is missed at 349 nA, and the stretch Q shift (3 %) at 24 %, because the
+degenerated Gm does not follow the tail, so Q = 2 at constant IS1 IS2 needs a
+tail ratio far outside the codes. Stretch rows gate nothing but are printed
+by every run.
 
 Tuning and code map
 -------------------
