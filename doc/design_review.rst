@@ -163,9 +163,12 @@ Third review
      - About 0.2 pF on A and B beyond C1 and C2 is missing from a model with
        only Z conductances, so its f0 reads about 3 % high.
      - degrades model_f0
-     - The model bench is to measure each integrating node's admittance on
-       the extracted core.
-     - Not run: the model is not built yet (pending).
+     - The model bench measures each integrating node's admittance at f0 on
+       the extracted core, less the model's own, and puts the difference into
+       the model.
+     - model bench in the ``signoff run`` of commit a15c592: 149 fF on B and
+       67 fF from B to A at tt; model f0 within 0.32 % of the transistors
+       (0.25 % at ss_cold, 0.46 % at ff_hot).
    * - D3
      - No in-range code pair reaches Q = 2, and a linear Z copy would permit
        5 uA at code 127.
@@ -188,8 +191,10 @@ Third review
      - a fault that cannot be caught
      - The layout fault leaves one C2 unit open and is aimed at LVS. The
        model-moving fault comes with the model.
-     - faults check of ``signoff/core.toml``: caught by lvs. The model fault
-       is not planted yet (pending).
+     - faults check of ``signoff/core.toml``: caught by lvs. faults check of
+       the ``signoff run`` of commit a15c592: ccta2's degeneration resistor
+       at half length is caught by the model's own f0 row (1228 kHz against
+       950 to 1050 kHz at tt).
    * - D6
      - Both X loops crossed over at 7 to 11 MHz, so the BP response flattened
        above f0 and BR at 3 f0 reached +1.52 dB.
