@@ -289,6 +289,32 @@ Hold repair chasing a clock-gating check on PD
    from PD through the gate's A_N pin. Disabling inferred clock gating was
    accepted by the tool but did not reach the later SDCs.
 
+Model
+-----
+
+Gm fitted with equal weights
+   A fit of Gm = 1/(a/IS + R) with equal weights in 1/Gm over the whole tail
+   sweep left Gm 5 % high at the 1 MHz code, and the model f0 read 4.93 % high
+   (model bench, tt). Gm is now fitted for relative error with four terms
+   over 0.6 to 100 uA, the span of codes 1 to 127, and is within 0.46 % there.
+
+Model Q low without the excess phase
+   With ideal OTAs and copies the model read Q = 0.949 against 0.985 on the
+   transistors (model bench, tt). One pole for each OTA and one for the X to Z
+   transfer, taken from the phase of the open-loop transfers at f0, bring it
+   to 0.996.
+
+Linear tail sweep too slow
+   A tail sweep from 0.5 to 250 uA in 0.5 uA steps took 3 minutes for each
+   tail. The tail is now stepped evenly in log IS by a behavioural source on a
+   swept voltage, about 1 s at tt.
+
+Gmin stepping in the characterisation at ff_hot
+   The characterisation deck's DC sweeps fall back on gmin stepping at nearly
+   every point at ff_hot, so that corner takes about 5 minutes against under
+   3 at the others (model bench, ff_hot). This is not fixed, and the run time
+   is within the bench's budget.
+
 Open misses
 -----------
 
@@ -344,3 +370,19 @@ BR notch not referred to the passband
    The BR notch depth was first taken against 0 dB rather than against the
    passband that the row names. It is now the f0/10 gain less the notch
    minimum, 0.1 to 0.2 dB less than before.
+
+Loop variable read as a vector name
+   In the code sweep of the datasheet, ``wrdata bp_$code.txt`` was read as the
+   vector ``code.txt``, so the run was void (bp_codes bench, tt). The name is
+   now written ``bp_{$code}.txt``.
+
+Transient step lost between analyses
+   The THD sweep kept its step and stop time in vectors of the AC plot, which
+   each ``tran`` replaces, so every later transient stopped on an invalid step
+   and ``wrdata`` wrote the previous data again (thd_sweep bench, tt). The
+   values are now copied into shell variables before the loop.
+
+THD sweep starting above the low codes' range
+   At code 1, input peaks of 1 to 8 uA gave -17 to -8 dB, every point past
+   the limit (thd_sweep bench, tt). The sweep now starts at 0.25 uA, which
+   still gives -34.7 dB at code 1.
