@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
+from figure_lines import run_figures  # noqa: E402
 from datasheet import DatasheetError, read_codemap  # noqa: E402
 
 
@@ -49,15 +49,7 @@ def write_tone(path, frequency, peak, second):
 def run_post(folder, codes="1 26", peaks="0.5 5"):
     command = [sys.executable, str(ROOT / "benches" / "post_thd_sweep.py"),
                "--codes", *codes.split(), "--peaks", *peaks.split()]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                            env={**os.environ, "SIGNOFF_DIR": str(folder)})
-    figures = {}
-    if result.returncode == 0:
-        for line in result.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            assert equals, f"unexpected output line '{line}'"
-            figures[name] = float(value)
-    return result, figures
+    return run_figures(command, ROOT, {**os.environ, "SIGNOFF_DIR": str(folder)})
 
 
 @pytest.fixture

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +9,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 from meas.data import MeasError, read_table  # noqa: E402
+from figure_lines import run_figures  # noqa: E402
 from meas.figures import bandpass, phase_margin, rejection, thd, wake, worst_settle  # noqa: E402
 
 
@@ -29,15 +29,7 @@ def write_case(name, columns):
 
 
 def run_meas(*arguments):
-    result = subprocess.run([sys.executable, "-m", "meas", *map(str, arguments)],
-                            cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    if result.returncode == 0:
-        for line in result.stdout.splitlines():
-            name, equals, value = line.partition(" = ")
-            assert equals, f"unexpected output line '{line}'"
-            figures[name] = float(value)
-    return result, figures
+    return run_figures([sys.executable, "-m", "meas", *map(str, arguments)], ROOT)
 
 
 def simulator_grid(end, steps, edges=(), edge_span=5e-9, edge_step=0.2e-9, seed=3):
