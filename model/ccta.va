@@ -41,6 +41,10 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     parameter real go = 0 from [0:inf);
     parameter real co = 0 from [0:inf);
     parameter real tp = 0 from [0:inf);             // output pole (s)
+    parameter real h2_a = 0;                        // h2 = h2_a/sqrt(IS) + h2_b + h2_c*sqrt(IS) + h2_d*IS (1/V)
+    parameter real h2_b = 0;
+    parameter real h2_c = 0;
+    parameter real h2_d = 0;
 
     // TAIL
     parameter real vtail = 0.3;                     // IS pin voltage at zero current (V)
@@ -51,7 +55,7 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     // stay well above the voltage tolerance.
     parameter real lag_scale = 1e5;
 
-    real enable, sense, bias_slope, copy, tail, gm, vl, vd, ota;
+    real enable, sense, bias_slope, copy, tail, gm, vl, vd, steer, h2, even, ota;
 
     analog function real smooth_max;
         input u, width;
@@ -89,7 +93,14 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
         gm = 1 / smooth_max(gm_a / tail + gm_b / sqrt(tail) + gm_r + gm_c * sqrt(tail), 100);
         vl = kvl * tail / gm;
         vd = V(y, zp) - vos;
-        ota = gm * vl * tanh(vd / vl);
+        steer = tanh(vd / vl);
+
+        // Even order from the half tails, which leave saturation at high IS.
+        // The term fades as the pair steers fully, and h2 vl is held below
+        // 1.5 to keep the transfer monotonic where the fit is extrapolated.
+        h2 = h2_a / sqrt(tail) + h2_b + h2_c * sqrt(tail) + h2_d * tail;
+        even = h2 * vl / pow(1 + pow(h2 * vl / 1.5, 4), 0.25);
+        ota = gm * vl * (steer + even * steer * steer * (1 - steer * steer) * (1 - steer * steer));
         I(ota_lag, vss) <+ V(ota_lag, vss) - lag_scale * ota + tp * ddt(V(ota_lag, vss));
         I(on, vss) <+ -V(ota_lag, vss) / lag_scale + go * V(on, y) + co * ddt(V(on, vss));
     end

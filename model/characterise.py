@@ -23,6 +23,7 @@ IB_PIN = 5e-6                 # IB2 and IB3 from the bias block
 TAIL_SWEEP = (0.5e-6, 250e-6)  # past the top code, where the Q search takes one tail
 TAIL_STEPS = 80
 FIT_RANGE = (0.6e-6, 100e-6)   # codes 1 to 127 with margin
+EVEN_STEP = 20e-3              # input step of the even-order sweep, clear of the solver tolerance
 SECANT_STEPS = 12
 Q_TOLERANCE = 1e-3
 
@@ -173,10 +174,16 @@ dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(T
 let ion = i(von1)
 let vis = v(is1)
 wrdata gm1.txt ion vis
+dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP1 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
+let ion = i(von1)
+wrdata even1.txt ion
 dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP2 -2m 2m 4m
 let ion = i(von2)
 let vis = v(is2)
 wrdata gm2.txt ion vis
+dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP2 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
+let ion = i(von2)
+wrdata even2.txt ion
 
 * OTA LINEAR RANGE
 dc VZP1 -0.4 0.4 0.01
@@ -262,7 +269,7 @@ wrdata z_x1.txt zr zi hr hi
 """)
 
 
-CHARACTERISE_OUTPUTS = ["gm1.txt", "gm2.txt", "range1.txt", "range2.txt", "copies1.txt", "copies2.txt",
+CHARACTERISE_OUTPUTS = ["gm1.txt", "gm2.txt", "even1.txt", "even2.txt", "range1.txt", "range2.txt", "copies1.txt", "copies2.txt",
                         "y_zp1.txt", "y_on1.txt", "y_zp2.txt", "y_zn2.txt", "y_out.txt", "y_on2.txt",
                         "z_x1.txt", "z_x2.txt"]
 
@@ -302,6 +309,32 @@ def fit_gm(table):
     voltage = 0.5 * (table["vis"][:half] + table["vis"][half:])
     rtail, vtail = np.polyfit(tail[chosen], voltage[chosen], 1)
     return {"gm_a": terms[0], "gm_b": terms[1], "gm_r": terms[2], "gm_c": terms[3], "vtail": vtail, "rtail": -rtail}, (error, beyond), tail, gm
+
+
+def fit_even(table):
+    scale = table[next(iter(table))]
+    third = len(scale) // 3
+    if len(scale) != 3 * third or third < 10:
+        raise BenchError("even-order sweep does not have three equal parts")
+    if not (np.allclose(scale[:third], scale[third:2 * third]) and np.allclose(scale[:third], scale[2 * third:])):
+        raise BenchError("even-order sweep parts are not at the same tail currents")
+    tail = np.exp(scale[:third])
+    # ZP steps up, so the first part is at vd = +EVEN_STEP and the last at -EVEN_STEP.
+    high, rest, low = np.reshape(table["ion"], (3, third))
+    slope = (high - low) / (2 * EVEN_STEP)
+    if np.any(slope <= 0):
+        raise BenchError("even-order sweep has a Gm that is not positive")
+    h2 = (high + low - 2 * rest) / (2 * EVEN_STEP ** 2) / slope
+    # Same kind of form as 1/Gm, fitted for absolute error because h2 changes
+    # sign near code 15.
+    chosen = (tail >= FIT_RANGE[0]) & (tail <= FIT_RANGE[1])
+    basis = np.column_stack([1 / np.sqrt(tail), np.ones_like(tail), np.sqrt(tail), tail])
+    scales = np.max(np.abs(basis[chosen]), axis=0)
+    terms = np.linalg.lstsq(basis[chosen] / scales, h2[chosen], rcond=None)[0] / scales
+    fitted = basis @ terms
+    error = float(np.max(np.abs(fitted[chosen] - h2[chosen])))
+    top = float(np.interp(math.log(FIT_RANGE[1]), np.log(tail), h2))
+    return {"h2_a": terms[0], "h2_b": terms[1], "h2_c": terms[2], "h2_d": terms[3]}, error, top
 
 
 def fit_range(table, tail, gm):
@@ -347,10 +380,14 @@ def characterise(folder, op, f0):
     one.update(values)
     fits["gm1_fit_error"], fits["gm1_error_to_250u"] = error
     one.update(fit_range(tables["range1.txt"], op["is1"], float(np.interp(op["is1"], tail, gm))))
+    values, fits["h2_1_fit_error"], fits["h2_1_at_100u"] = fit_even(tables["even1.txt"])
+    one.update(values)
     values, error, tail, gm = fit_gm(tables["gm2.txt"])
     two.update(values)
     fits["gm2_fit_error"], fits["gm2_error_to_250u"] = error
     two.update(fit_range(tables["range2.txt"], op["is2"], float(np.interp(op["is2"], tail, gm))))
+    values, fits["h2_2_fit_error"], fits["h2_2_at_100u"] = fit_even(tables["even2.txt"])
+    two.update(values)
 
     two.update(fit_copies(tables["copies2.txt"], [("izn", "zn"), ("izp", "zp"), ("izn2", "zn2")]))
     one.update(fit_copies(tables["copies1.txt"], [("izp", "zp")]))
@@ -381,7 +418,8 @@ def characterise(folder, op, f0):
 # MODEL CARDS
 
 CARD_KEYS = ["rx", "lx", "vox", "ib", "alpha_zp", "alpha_zn", "alpha_zn2", "gzp", "gzn", "gzn2",
-             "czp", "czn", "czn2", "ezp", "ezn", "ezn2", "gm_a", "gm_b", "gm_r", "gm_c", "kvl", "vos", "go", "co",
+             "czp", "czn", "czn2", "ezp", "ezn", "ezn2", "gm_a", "gm_b", "gm_r", "gm_c", "h2_a", "h2_b", "h2_c",
+             "h2_d", "kvl", "vos", "go", "co",
              "vtail", "rtail", "tp", "tz"]
 NON_NEGATIVE = ["tp", "tz", "lx", "gzp", "gzn", "gzn2", "czp", "czn", "czn2", "go", "co"]
 

@@ -24,6 +24,8 @@ AMPLITUDES = [0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6,
 SETTLE_PERIODS = 12
 THD_PERIODS = 4
 MAX_PARALLEL = 3
+CHECK_CODES = [1, CODE, 127]
+DATASHEET_AMPLITUDES = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 8e-6]
 
 
 class MapError(Exception):
@@ -141,16 +143,29 @@ def thd_curve(folder, params, code, unit, f0):
 
 
 def permitted_peak(curve):
-    """Input peak where THD reaches the limit, interpolated on log amplitude."""
+    """Input peak where THD reaches the limit, interpolated on log amplitude.
+
+    Zero when the smallest amplitude is already past the limit, None when the
+    largest is still within it.
+    """
     for index, value in enumerate(curve):
         if value > THD_LIMIT:
             if index == 0:
-                return AMPLITUDES[0]
+                return 0.0
             low, high = curve[index - 1], value
             share = (THD_LIMIT - low) / (high - low)
             return math.exp(math.log(AMPLITUDES[index - 1])
                             + share * (math.log(AMPLITUDES[index]) - math.log(AMPLITUDES[index - 1])))
     return None
+
+
+def peak_text(curve):
+    found = permitted_peak(curve)
+    if found is None:
+        return f">{AMPLITUDES[-1] * 1e6:.3g}"
+    if found == 0.0:
+        return f"<{AMPLITUDES[0] * 1e6:.3g}"
+    return f"{found * 1e6:.3g}"
 
 
 def corner_map(base, corner):
@@ -169,19 +184,47 @@ def corner_map(base, corner):
             continue
         peak = ""
         if code1 == code2:
-            found = permitted_peak(curves[code1])
-            peak = f"{found * 1e6:.3g}" if found is not None else f">{AMPLITUDES[-1] * 1e6:.3g}"
+            peak = peak_text(curves[code1])
         rows.append([corner, code1, code2, f"{f0 / 1e3:.5g}", f"{q:.4g}", f"{gain_db:.4g}", peak])
     five = AMPLITUDES.index(5e-6)
     checks = {"thd_127_5ua_db": curves[127][five]}
     return rows, checks
 
 
+def thd_check(base, corner):
+    """THD at the datasheet amplitudes for the check codes, against the transistor sweep."""
+    folder = os.path.join(base, corner)
+    params = read_params(folder)
+    pairs = [(code, code) for code in CHECK_CODES]
+    unit, results = ac_map(folder, params, pairs)
+    with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
+        curves = list(pool.map(lambda item: thd_curve(folder, params, item[0], unit, item[1][0]),
+                               zip(CHECK_CODES, results)))
+    for code, (f0, _, _), curve in zip(CHECK_CODES, results, curves):
+        values = " ".join(f"{curve[AMPLITUDES.index(amplitude)]:.1f}" for amplitude in DATASHEET_AMPLITUDES)
+        peak = peak_text(curve)
+        print(f"{corner} code {code}: f0 {f0 / 1e3:.5g} kHz, THD at "
+              f"{'/'.join(f'{amplitude * 1e6:g}' for amplitude in DATASHEET_AMPLITUDES)} uA: {values} dB, "
+              f"peak {peak} uA")
+
+
 def main():
-    base = os.path.abspath(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "codemap"))
+    arguments = sys.argv[1:]
+    thd_only = "--thd" in arguments
+    arguments = [argument for argument in arguments if argument != "--thd"]
+    base = os.path.abspath(arguments[0] if arguments else os.path.join(ROOT, "build", "codemap"))
+    corners = arguments[1:] or CORNERS
     if not os.path.isfile(OSDI):
         print(f"codemap: {OSDI} is missing, run make build", file=sys.stderr)
         return 2
+    if thd_only:
+        try:
+            for corner in corners:
+                thd_check(base, corner)
+        except (MapError, MeasError, OSError, KeyError) as error:
+            print(f"codemap: {error}", file=sys.stderr)
+            return 1
+        return 0
     rows, checks = [], {}
     try:
         for corner in CORNERS:

@@ -49,6 +49,36 @@ def test_gm_fit_refuses_unequal_halves():
         characterise.fit_gm(table)
 
 
+# EVEN-ORDER FIT
+
+def even_table(terms, tails):
+    """Nested sweep as the bench writes it: log tail first, ZP at -20, 0, +20 mV."""
+    a, b, c, d = terms
+    h2 = a / np.sqrt(tails) + b + c * np.sqrt(tails) + d * tails
+    gm = 50e-6
+    step = characterise.EVEN_STEP
+    parts = [gm * (vd + h2 * vd * vd) for vd in (step, 0.0, -step)]
+    return {"v-sweep": np.tile(np.log(tails), 3), "ion": np.concatenate(parts)}
+
+
+def test_even_fit_recovers_the_terms():
+    terms = (-1.04e-3, 0.507, -98.0, 1.08e4)
+    tails = np.geomspace(0.5e-6, 250e-6, 81)
+    values, error, top = characterise.fit_even(even_table(terms, tails))
+    assert values["h2_b"] == pytest.approx(terms[1], rel=1e-6)
+    assert values["h2_d"] == pytest.approx(terms[3], rel=1e-6)
+    assert error < 1e-9
+    assert top == pytest.approx(terms[0] / 1e-2 + terms[1] + terms[2] * 1e-2 + terms[3] * 1e-4, rel=1e-3)
+
+
+def test_even_fit_refuses_unequal_parts():
+    table = even_table((0, 0.5, 0, 0), np.geomspace(0.5e-6, 250e-6, 81))
+    table["v-sweep"] = table["v-sweep"][:-1]
+    table["ion"] = table["ion"][:-1]
+    with pytest.raises(characterise.BenchError):
+        characterise.fit_even(table)
+
+
 # POLES AND NODE ADMITTANCES
 
 def test_lag_of_a_single_pole():
@@ -89,6 +119,13 @@ def test_permitted_peak_is_interpolated_on_log_amplitude():
 
 def test_permitted_peak_is_none_when_never_reached():
     assert codemap.permitted_peak([-80.0] * len(codemap.AMPLITUDES)) is None
+    assert codemap.peak_text([-80.0] * len(codemap.AMPLITUDES)) == ">50"
+
+
+def test_permitted_peak_below_the_sweep_is_marked():
+    curve = [-30.0] * len(codemap.AMPLITUDES)
+    assert codemap.permitted_peak(curve) == 0.0
+    assert codemap.peak_text(curve) == "<0.25"
 
 
 def test_code_pairs_hold_the_product():
