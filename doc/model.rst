@@ -52,10 +52,24 @@ for the mirror:
    \frac{1}{G_m} = \frac{a}{I_S} + \frac{b}{\sqrt{I_S}} + R + c\sqrt{I_S}, \qquad
    V_L = \frac{k_{VL} I_S}{G_m}
 
+The half tails leave saturation at high I_S, and the one whose drain falls
+then carries less than half the tail, so the OTA gains a second-order term
+h_2 that grows with I_S. It is written on the tanh, so it fades as the pair
+steers fully, and its product with V_L is held below 1.5 to keep the
+transfer monotonic where the fit of h_2 is extrapolated:
+
 .. math::
 
-   (1 + s\,t_P)\,I_O = G_m V_L \tanh\frac{V_Y - V_{ZP} - V_{OS}}{V_L}, \qquad
+   h_2 = \frac{h_a}{\sqrt{I_S}} + h_b + h_c\sqrt{I_S} + h_d I_S, \qquad
+   k = \frac{h_2 V_L}{\left(1 + (h_2 V_L / 1.5)^4\right)^{1/4}}, \qquad
+   t = \tanh\frac{V_Y - V_{ZP} - V_{OS}}{V_L}
+
+.. math::
+
+   (1 + s\,t_P)\,I_O = G_m V_L \left(t + k\,t^2 (1 - t^2)^2\right), \qquad
    I_{ON} = I_O - g_O(V_{ON} - V_Y) - C_O\frac{dV_{ON}}{dt}
+
+For small inputs this is G_m v_d + G_m h_2 v_d^2, with v_d = V_Y - V_ZP - V_OS.
 
 ccta1's conveyor runs only with EN3 set, as in the circuit. The model has no
 power-down and ignores PDA and CLAMP.
@@ -71,6 +85,13 @@ both CCTAs open-loop, in one deck:
 - Gm against I_S from one DC sweep of each tail, stepped evenly in log I_S
   from 0.5 to 250 uA at +2 mV and -2 mV of input. The four Gm terms are fitted
   for relative error from 0.6 to 100 uA (codes 1 to 127).
+- h_2 against I_S from a second tail sweep at -20, 0 and +20 mV of input,
+  as the second difference over the first. The four terms are fitted for
+  absolute error from 0.6 to 100 uA, because h_2 changes sign near code 15.
+  The 20 mV step keeps the second difference well above the solver's
+  tolerance. The tail takes 17 points here instead of 81, because every DC
+  point of the deck needs gmin stepping at ff_hot. The two sweeps then take
+  38 s at ff_hot and 14 s at ss_cold.
 - ``kvl`` and ``vos`` from a DC sweep of the input over +-0.4 V at the code 26
   tail.
 - rX, V_OX, the copy gains, the copy DC errors and ``ib`` from a DC sweep of
@@ -101,9 +122,11 @@ Parameters per corner
 ---------------------
 
 From ``signoff sim signoff/kulbiquad.toml model --corner CORNER`` at tt,
-ss_cold and ff_hot, 2026-12-24, on the extracted core. The OTAs and the copies
-of both CCTAs are drawn alike and the extraction holds no resistance, so
-their DC fits agree to every printed digit.
+ss_cold and ff_hot, 2026-12-24, on the extracted core. The h_2 rows, the
+comparison and the Q shift below come from the runs after the even-order term
+was added, the rest from the runs before it, whose sweeps did not change. The
+OTAs and the copies of both CCTAs are drawn alike and the extraction holds no
+resistance, so their DC fits agree to every printed digit.
 
 .. list-table::
    :header-rows: 1
@@ -148,6 +171,18 @@ their DC fits agree to every printed digit.
      - 24 %
      - 74 %
      - 2.1 %
+   * - h_2 terms h_a (A^0.5/V), h_b (1/V), h_c (1/(V A^0.5)), h_d (1/(V A))
+     - -1.05e-3, 0.520, -102, 1.10e4
+     - -4.74e-4, 0.411, -113, 1.38e4
+     - -1.27e-3, 0.348, -30.2, 4.39e3
+   * - h_2 fit error, codes 1 to 127 (1/V)
+     - 0.025
+     - 0.012
+     - 0.050
+   * - h_2 at 100 uA, extracted core (1/V)
+     - 0.51
+     - 0.52
+     - 0.43
    * - ``kvl``, V_OS (mV)
      - 0.989, -1.6
      - 0.989, 3.8
@@ -201,12 +236,12 @@ filter in the same deck, from the three runs above:
      - 847.2
      - 1144.8
    * - f0, model (kHz)
-     - 977.9
-     - 845.1
+     - 977.8
+     - 845.0
      - 1139.5
    * - f0 error (limit 5 %)
-     - 0.32 %
-     - 0.25 %
+     - 0.33 %
+     - 0.26 %
      - 0.46 %
    * - f0, model without extra admittances (kHz)
      - 981.2
@@ -236,6 +271,117 @@ while the f0 error stays at 0.55 %. The transistor Q in the same run is 0.79,
 below the lower limit of the ``q`` row (0.85), though the ac bench itself was
 not run on the fault.
 
+Even order of the transconductor
+--------------------------------
+
+The transistors' THD at code 127 rises 6 dB for each doubling of the input
+peak, so it is second order. We looked for its source with open-loop DC
+sweeps at tt, with the tail held at code 1, 26 and 127 (0.72, 18.7 and
+91.5 uA) and ZP swept over +-100 mV against Y. Each transfer was fitted
+with a fifth-order polynomial over +-60 mV, and h_2 is its second-order
+coefficient over the first. The decks were run once each with ngspice in a
+scratch folder, and none of them is kept in the project:
+
+- ccta2 on the extracted core, wired as in the characterisation deck, and
+  its Z copies with I_X swept over +-8 uA
+- the same deck with the model core in place of the extracted one
+- ccta2 alone from its schematic, with Y fixed (single-ended, as in the
+  filter) and with Y and ZP moved by half the input each (balanced)
+- the same with the four half-tail devices replaced by ideal 45.75 uA sinks
+- the splitter from IN to node A in the macro fixture at code 127, with the
+  core pins held at VCM and the input swept over +-8 uA
+
+.. list-table::
+   :header-rows: 1
+
+   * - h_2 (1/V)
+     - code 1
+     - code 26
+     - code 127
+   * - extracted core, single-ended
+     - -0.77
+     - 0.037
+     - 0.443
+   * - model, single-ended
+     - -0.83
+     - 0.024
+     - 0.442
+   * - schematic, single-ended
+     -
+     -
+     - 0.443
+   * - schematic, balanced
+     -
+     -
+     - 0.447
+   * - schematic, ideal half tails, single-ended and balanced
+     -
+     -
+     - -0.026, -0.012
+
+The HD2 comes from the half tails. With ideal sinks in their place h_2 falls
+by a factor of 17. The balanced input gives the same h_2 as the
+single-ended one, so the term is in the OTA's transfer against its
+differential input and not in a dependence on the input common mode. At
+code 127 the IS pin sits at 0.165 V and the source nodes TS1 and TS2 swing
+between 0.33 and 0.50 V, so the half tail on the falling side leaves
+saturation and carries less than half of IS. The Z copies are not the
+source, as their second-order term is 1e-4 of the fundamental at 5 uA. That
+of the splitter at DC is 2e-4.
+
+Before the term was added the model's h_2 was zero at every tail, because
+the tanh is odd.
+
+Against the transistors
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The THD at f0 was run at tt on the model core inside the macro fixture, with
+the splitter, bias and DACs as transistors, in a copy of the ``thd_sweep``
+deck (20 periods at 400 points, THD from the last 10) with the parameters of
+the model bench runs above, 2026-12-24. The transistor figures are those of
+``signoff sim signoff/datasheet/datasheet.toml thd_sweep --corner tt
+--samples 0``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - THD at tt (dB)
+     - 0.25 uA
+     - 5 uA
+   * - code 1, transistors
+     - -34.7
+     - -8.8
+   * - code 1, model with h_2
+     - -33.2
+     - -8.3
+   * - code 26, transistors
+     - -72.0
+     - -45.5
+   * - code 26, model without h_2
+     - -70.3
+     - -41.0
+   * - code 26, model with h_2
+     - -67.7
+     - -39.8
+   * - code 127, transistors
+     - -59.2
+     - -32.7
+   * - code 127, model without h_2
+     - -67.2
+     - -39.9
+   * - code 127, model with h_2
+     - -58.3
+     - -31.9
+
+At code 127 the model core is within 0.9 dB of the transistors, and the
+even-order term accounts for 8 dB of that. At code 1 it is within 1.5 dB. At
+code 26 it reads 4 to 6 dB more THD than the transistors with or without the
+term, so the difference there is not in h_2. At that tail the tanh gives the
+model's OTA a third-order coefficient of -3.8/V^2 over the first, against
+-0.7/V^2 on the extracted core, and from the DC fits alone that is about
+-44 dB of HD3 at 5 uA against about -59 dB. The excess at 0.25 uA was not
+traced.
+
 Q shift at constant IS1 IS2
 ---------------------------
 
@@ -258,20 +404,20 @@ once for Q = 1 and once for Q = 2, and prints the f0 shift between them.
      - 0.99
      - 976.3
      - 66.8
-     - 740.0
-     - 24.2 %
+     - 739.2
+     - 24.3 %
    * - ss_cold
      - 1.03
-     - 844.1
-     - 94.0
-     - 640.5
-     - 24.1 %
+     - 844.0
+     - 94.2
+     - 639.7
+     - 24.2 %
    * - ff_hot
      - 0.95
      - 1137.4
      - 45.3
-     - 867.7
-     - 23.7 %
+     - 867.0
+     - 23.8 %
 
 The stretch row is missed by a factor of eight. Q = 2 needs gm1 four times
 gm2, and the degenerated Gm grows far more slowly than I_S (about as
@@ -347,13 +493,13 @@ of the model bench runs above (code 26).
      - -0.15, +0.10
      - +0.30, +0.36
    * - THD for 5 uA at f0 of code 127, transistors and model (dB)
-     - -32.7, -55.6
-     - -29.8, -55.5
-     - -38.3, -55.3
+     - -32.7, -35.1
+     - -29.8, -33.3
+     - -38.3, -37.7
    * - permitted peak at code 1, 26 and 127, model (uA)
-     - 0.28, 7.3, 7.7
-     - 0.25, 7.3, 7.6
-     - 0.33, 7.3, 7.6
+     - <0.25, 7.3, 4.5
+     - <0.25, 7.1, 3.7
+     - <0.25, 7.3, 5.9
 
 The map's f0 stays within 2.5 % of the transistors at codes 1, 26 and 127, at
 every corner. Its Q and gain at code 26 read a little higher than in the model
@@ -361,10 +507,62 @@ bench, because the map drives node A with an ideal current and leaves out the
 splitter. At the one pair that the design review worked by hand, (52, 13), the
 map gives Q 1.22 and f0 943.5 kHz at tt, 3.4 % below code 26.
 
-The THD check is missed by 17 to 26 dB. At code 127 the transistors' HD2
-comes from the OTA half tails running near triode, which the model's tanh and
-class-A limit do not contain. Below code 20 the OTAs' tanh sets the model's
-permitted peak, which grows almost in proportion to the code (0.28 uA at
-code 1, 0.66 uA at code 2 near 250 kHz, 2.7 uA at code 8). From about code 30 up it is held by the class-A limit of the copies
-near 7.7 uA. At high codes that is optimistic, so the model's peak must not go
-into the datasheet there as it is.
+The THD rows come from the map's THD check, ``python3 model/codemap.py --thd
+build/codemap_thd CORNER``, run on the parameter files of the model bench runs
+after the even-order term was added (2026-12-24). It runs the transients of
+the map at codes 1, 26 and 127 only and takes a few seconds. The other rows
+are from the full map before the term, which does not change them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - THD at tt, model and transistors (dB)
+     - code 1
+     - code 26
+     - code 127
+   * - 0.25 uA
+     - -34.3, -34.7
+     - -77.3, -72.0
+     - -61.3, -59.2
+   * - 0.5 uA
+     - -28.0, -27.4
+     - -71.2, -66.0
+     - -55.3, -53.2
+   * - 1 uA
+     - -18.4, -17.2
+     - -64.7, -60.0
+     - -49.3, -47.2
+   * - 2 uA
+     - -11.7, -11.1
+     - -57.3, -54.0
+     - -43.3, -41.1
+   * - 5 uA
+     - -8.3, -8.8
+     - -44.2, -45.5
+     - -35.1, -32.7
+   * - 8 uA
+     - -7.7, -8.1
+     - -32.3, -36.7
+     - -27.9, -27.0
+
+At code 127 the map now reads 2.1 to 2.4 dB less THD than the transistors at
+tt up to 5 uA. For 5 uA it reads 3.5 dB less at ss_cold and 0.6 dB less at
+ff_hot. Most of the difference at tt comes from the macro fixture, which the
+map leaves out by driving node A with an ideal current. In the fixture the
+model core is within 0.9 dB of the transistors at code 127 (see Even order of
+the transconductor). The splitter's DC transfer
+is not the cause, and the fixture's own HD2 source has not been found. The
+map's permitted peak at code 127 (4.5 uA at tt, 3.7 uA at ss_cold) is
+therefore still above the transistors' (about 3.5 uA at tt, interpolated on
+log amplitude between 2 and 5 uA), so it must not go into the datasheet at
+high codes as it is.
+
+At code 1 the map is within 1.2 dB of the transistors at every amplitude.
+Both are past -36 dB at 0.25 uA, so the permitted peak there is below the
+map's lowest amplitude and is written as <0.25.
+
+At code 26 the map reads 3.3 to 5.3 dB less THD than the transistors from
+0.25 to 2 uA, where h_2 is small (it changes sign near code 15). At 8 uA it
+reads 4.4 dB more, where the tanh and the class-A limit of the copies
+(``ib`` of 8.2 uA) set the model's distortion. Its peak at code 26 (7.3 uA) is on the safe side of
+the transistors' (above 8 uA).

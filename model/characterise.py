@@ -24,6 +24,7 @@ TAIL_SWEEP = (0.5e-6, 250e-6)  # past the top code, where the Q search takes one
 TAIL_STEPS = 80
 FIT_RANGE = (0.6e-6, 100e-6)   # codes 1 to 127 with margin
 EVEN_STEP = 20e-3              # input step of the even-order sweep, clear of the solver tolerance
+EVEN_TAIL_STEPS = 16           # coarser than the Gm sweep, because every point needs gmin stepping at ff_hot
 SECANT_STEPS = 12
 Q_TOLERANCE = 1e-3
 
@@ -174,14 +175,14 @@ dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(T
 let ion = i(von1)
 let vis = v(is1)
 wrdata gm1.txt ion vis
-dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP1 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
+dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / EVEN_TAIL_STEPS:.6f} VZP1 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
 let ion = i(von1)
 wrdata even1.txt ion
 dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP2 -2m 2m 4m
 let ion = i(von2)
 let vis = v(is2)
 wrdata gm2.txt ion vis
-dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP2 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
+dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / EVEN_TAIL_STEPS:.6f} VZP2 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
 let ion = i(von2)
 wrdata even2.txt ion
 
