@@ -557,6 +557,13 @@ therefore still above the transistors' (about 3.5 uA at tt, interpolated on
 log amplitude between 2 and 5 uA), so it must not go into the datasheet at
 high codes as it is.
 
+The whole map was run again on the same parameter files (``python3
+model/codemap.py build/codemap_thd``, 2026-12-24, about 6 minutes with two
+ngspice processes) and gives the same figures at codes 1, 26 and 127. The
+permitted peak now rises with the code to its largest value at code 37
+(7.5 uA at tt, 7.3 uA at ss_cold, 7.6 uA at ff_hot) and then falls as h_2
+grows, to 4.5, 3.7 and 5.9 uA at code 127.
+
 At code 1 the map is within 1.2 dB of the transistors at every amplitude.
 Both are past -36 dB at 0.25 uA, so the permitted peak there is below the
 map's lowest amplitude and is written as <0.25.
