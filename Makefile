@@ -87,9 +87,14 @@ crossings: build
 # bench, then run over every code. Writes build/codemap/codemap.csv.
 CODEMAP_CORNERS := tt ss_cold ff_hot
 MODEL_RUNS := build/signoff/kulbiquad.sim.model/spec/model
+# signoff sim judges every row at the corner it is given, so the tt-only own row
+# on the model's f0 reads as missed at the other corners and the exit status
+# says nothing here. A model run is taken when its command printed its f0.
 codemap: build
 	@for corner in $(CODEMAP_CORNERS); do \
-	  signoff sim signoff/kulbiquad.toml model --corner $$corner || exit 1; \
+	  signoff sim signoff/kulbiquad.toml model --corner $$corner; \
+	  grep -q "^f0_model_khz = " $(MODEL_RUNS)/$$corner/command.log || \
+	    { echo "codemap: the model bench printed no f0 at $$corner"; exit 1; }; \
 	  mkdir -p build/codemap/$$corner; \
 	  cp $(MODEL_RUNS)/$$corner/header.spice $(MODEL_RUNS)/$$corner/model_params.spice \
 	    $(MODEL_RUNS)/$$corner/model_params.txt build/codemap/$$corner/ || exit 1; \

@@ -386,3 +386,10 @@ THD sweep starting above the low codes' range
    At code 1, input peaks of 1 to 8 uA gave -17 to -8 dB, every point past
    the limit (thd_sweep bench, tt). The sweep now starts at 0.25 uA, which
    still gives -34.7 dB at code 1.
+
+Code map stopped at the second corner
+   ``make codemap`` stopped after the ss_cold model run, because ``signoff
+   sim`` judges every row at the corner it is given, and the model's own f0
+   row, which holds only at tt, read as missed there (make codemap). The
+   target now takes a model run when its command printed the model's f0 and
+   leaves the row verdicts to the sign-off run.

@@ -455,7 +455,7 @@ and an ideal input current into node A, and writes
      - BP response at OUT
    * - peak_ua
      - input peak at f0 for a THD of -36 dB (Q = 1 pairs only), from
-       transients at 17 amplitudes between 0.25 and 50 uA, interpolated on
+       transients at 20 amplitudes between 0.05 and 50 uA, interpolated on
        log amplitude
 
 The map was made from the three model bench runs above (their parameter

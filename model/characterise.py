@@ -130,7 +130,48 @@ def run_filter(folder, name, title, core_lines, parameters="", osdi=False):
 
 # OPEN-LOOP CHARACTERISATION
 
+def ac_probe(source, name, f0, signals):
+    """One AC run driven from a single source, written to one file."""
+    lines = [f"alter @{source}[acmag] = 1", f"ac lin 3 1k {f0}"]
+    lines += [f"let {vector} = {expression}" for vector, expression in signals]
+    lines += [f"wrdata {name} {' '.join(vector for vector, _ in signals)}",
+              f"alter @{source}[acmag] = 0"]
+    return "\n".join(lines)
+
+
+def port_admittance(source, f0, transfer=None):
+    signals = [("yr", f"-real(i({source}))"), ("yi", f"-imag(i({source}))")]
+    if transfer:
+        signals += [("tr", f"-real(i({transfer}))"), ("ti", f"-imag(i({transfer}))")]
+    return ac_probe(source, f"y_{source[1:]}.txt", f0, signals)
+
+
+def x_impedance(source, node, copy, f0):
+    signals = [("zr", f"real(v({node}))"), ("zi", f"imag(v({node}))"),
+               ("hr", f"real(i({copy}))"), ("hi", f"imag(i({copy}))")]
+    return ac_probe(source, f"z_{node}.txt", f0, signals)
+
+
+def tail_sweeps(ota):
+    """Gm and even-order sweeps of one OTA, its tail stepped evenly in log IS."""
+    low, high = (math.log(current) for current in TAIL_SWEEP)
+    lines = []
+    for steps, inputs, name, vectors in (
+            (TAIL_STEPS, "-2m 2m 4m", "gm", [("ion", f"i(von{ota})"), ("vis", f"v(is{ota})")]),
+            (EVEN_TAIL_STEPS, f"{-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}", "even", [("ion", f"i(von{ota})")])):
+        lines.append(f"dc VCTL{ota} {low:.6f} {high:.6f} {(high - low) / steps:.6f} VZP{ota} {inputs}")
+        lines += [f"let {vector} = {expression}" for vector, expression in vectors]
+        lines.append(f"wrdata {name}{ota}.txt {' '.join(vector for vector, _ in vectors)}")
+    return "\n".join(lines)
+
+
 def characterise_deck(op, f0):
+    tails = "\n".join([tail_sweeps(1), tail_sweeps(2)])
+    ports = "\n".join([port_admittance("vzp1", f0, "von1"), port_admittance("von1", f0),
+                       port_admittance("vzp2", f0, "von2"), port_admittance("vzn2", f0),
+                       port_admittance("vout", f0), port_admittance("von2", f0),
+                       x_impedance("ix2", "x2", "vzn2", f0)])
+    x_one = x_impedance("ix1", "x1", "vzp1", f0)
     return f"""kulbiquad model: open-loop characterisation of both conveyors of the core
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
@@ -171,20 +212,7 @@ XCORE vcm x1 x1 zp1 on1 x2 x2 on2 zp2 zn2 out ca cb is1 is2 ib2 ib3 en3 pda clam
 op
 
 * GM AGAINST THE TAIL
-dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP1 -2m 2m 4m
-let ion = i(von1)
-let vis = v(is1)
-wrdata gm1.txt ion vis
-dc VCTL1 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / EVEN_TAIL_STEPS:.6f} VZP1 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
-let ion = i(von1)
-wrdata even1.txt ion
-dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / TAIL_STEPS:.6f} VZP2 -2m 2m 4m
-let ion = i(von2)
-let vis = v(is2)
-wrdata gm2.txt ion vis
-dc VCTL2 {math.log(TAIL_SWEEP[0]):.6f} {math.log(TAIL_SWEEP[1]):.6f} {math.log(TAIL_SWEEP[1] / TAIL_SWEEP[0]) / EVEN_TAIL_STEPS:.6f} VZP2 {-EVEN_STEP} {EVEN_STEP} {EVEN_STEP}
-let ion = i(von2)
-wrdata even2.txt ion
+{tails}
 
 * OTA LINEAR RANGE
 dc VZP1 -0.4 0.4 0.01
@@ -203,54 +231,7 @@ let vx = v(x2) - v(vcm)
 wrdata copies2.txt izp izn izn2 vx
 
 * PORT ADMITTANCES, CONVEYOR OF CCTA1 OFF
-alter @vzp1[acmag] = 1
-ac lin 3 1k {f0}
-let yr = -real(i(vzp1))
-let yi = -imag(i(vzp1))
-let tr = -real(i(von1))
-let ti = -imag(i(von1))
-wrdata y_zp1.txt yr yi tr ti
-alter @vzp1[acmag] = 0
-alter @von1[acmag] = 1
-ac lin 3 1k {f0}
-let yr = -real(i(von1))
-let yi = -imag(i(von1))
-wrdata y_on1.txt yr yi
-alter @von1[acmag] = 0
-alter @vzp2[acmag] = 1
-ac lin 3 1k {f0}
-let yr = -real(i(vzp2))
-let yi = -imag(i(vzp2))
-let tr = -real(i(von2))
-let ti = -imag(i(von2))
-wrdata y_zp2.txt yr yi tr ti
-alter @vzp2[acmag] = 0
-alter @vzn2[acmag] = 1
-ac lin 3 1k {f0}
-let yr = -real(i(vzn2))
-let yi = -imag(i(vzn2))
-wrdata y_zn2.txt yr yi
-alter @vzn2[acmag] = 0
-alter @vout[acmag] = 1
-ac lin 3 1k {f0}
-let yr = -real(i(vout))
-let yi = -imag(i(vout))
-wrdata y_out.txt yr yi
-alter @vout[acmag] = 0
-alter @von2[acmag] = 1
-ac lin 3 1k {f0}
-let yr = -real(i(von2))
-let yi = -imag(i(von2))
-wrdata y_on2.txt yr yi
-alter @von2[acmag] = 0
-alter @ix2[acmag] = 1
-ac lin 3 1k {f0}
-let zr = real(v(x2))
-let zi = imag(v(x2))
-let hr = real(i(vzn2))
-let hi = imag(i(vzn2))
-wrdata z_x2.txt zr zi hr hi
-alter @ix2[acmag] = 0
+{ports}
 
 * CCTA1 CONVEYOR, EN3 SET
 alterparam en3=1
@@ -260,13 +241,7 @@ dc IX1 -16u 12u 0.25u
 let izp = i(vzp1)
 let vx = v(x1) - v(vcm)
 wrdata copies1.txt izp vx
-alter @ix1[acmag] = 1
-ac lin 3 1k {f0}
-let zr = real(v(x1))
-let zi = imag(v(x1))
-let hr = real(i(vzp1))
-let hi = imag(i(vzp1))
-wrdata z_x1.txt zr zi hr hi
+{x_one}
 """)
 
 

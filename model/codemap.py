@@ -19,8 +19,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 CODE = 26
 CODES = range(1, 128)
 THD_LIMIT = -36.0
-AMPLITUDES = [0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6, 10e-6, 13e-6,
-              16e-6, 20e-6, 30e-6, 50e-6]
+AMPLITUDES = [0.05e-6, 0.1e-6, 0.15e-6, 0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6,
+              7e-6, 8e-6, 10e-6, 13e-6, 16e-6, 20e-6, 30e-6, 50e-6]
 SETTLE_PERIODS = 12
 THD_PERIODS = 4
 MAX_PARALLEL = 3

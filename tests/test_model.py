@@ -125,7 +125,7 @@ def test_permitted_peak_is_none_when_never_reached():
 def test_permitted_peak_below_the_sweep_is_marked():
     curve = [-30.0] * len(codemap.AMPLITUDES)
     assert codemap.permitted_peak(curve) == 0.0
-    assert codemap.peak_text(curve) == "<0.25"
+    assert codemap.peak_text(curve) == "<0.05"
 
 
 def test_code_pairs_hold_the_product():
