@@ -132,7 +132,7 @@ Operating conditions
      - equal codes for Q = 1
    * - Input peak at f0
      - below the permitted peak of the code
-     - see the code map
+     - 0.2 uA at code pair 1, 7.3 uA at 26, 2.4 uA above 64
 
 Use rules
 ---------
@@ -144,9 +144,10 @@ Use rules
 - The load from CM to VSS must stay within 0 to 20 pF, because the CM driver
   is compensated for that range with the electrode attached.
 - The input peak at f0 must stay below the permitted peak of the selected
-  code. The conveyors and Z copies are class A, so the usable input falls
-  with the tail current (below 0.25 uA at code pair 1). At the top codes
-  5 uA already misses the THD limit (see below).
+  code (Tuning and code map). The conveyors and transconductors run on the
+  tail current, so the usable input falls at low codes (0.2 uA at code pair
+  1), and the transconductor half tails limit it at the top codes (2.4 uA
+  above code pair 64 over all corners).
 - The wake timing is shown by the wake runs in BP mode at the 1 MHz and
   250 kHz codes (26 and 2). A change of code or mode while PD is low does
   not lower READY, so the host must then allow the filter to settle itself.
@@ -183,7 +184,8 @@ labels such a mixed netlist schematic). The runs are:
 - S: signoff run signoff/kulbiquad.toml of commit a15c592, 2026-12-24
 - N: signoff sim signoff/datasheet/datasheet.toml noise --corner
   tt,ss_cold,ff_hot --samples 0, 2026-12-24
-- M: the model bench ``model`` within run S
+- M: signoff sim signoff/kulbiquad.toml model --corner CORNER at tt,
+  ss_cold and ff_hot, commit 0798021, 2026-12-24
 
 The plots are drawn by ``make datasheet`` from the runs named in their
 captions.
@@ -390,23 +392,23 @@ captions.
      - N
    * - Model f0, code pair 26
      - 950 to 1050 kHz, tt (own row)
-     - 977.9 kHz
-     - 845.1 kHz
+     - 977.8 kHz
+     - 845.0 kHz
      - 1139.5 kHz
      - model
      - M
    * - Model f0 against the extracted core, code pair 26
      - at most 5 %
-     - 0.32 %
-     - 0.25 %
+     - 0.33 %
+     - 0.26 %
      - 0.46 %
      - model
      - M
    * - f0 shift for Q from 1 to 2 at constant IS1 IS2
      - at most 3 % (stretch)
+     - 24.3 %
      - 24.2 %
-     - 24.1 %
-     - 23.7 %
+     - 23.8 %
      - model
      - M
 
@@ -424,49 +426,143 @@ by every run.
 Tuning and code map
 -------------------
 
-f0 against the code pair is taken from the Verilog-A model of the drawn core
-at each corner (``make codemap``).
+f0 and the permitted input peak for every code pair come from the Verilog-A
+model of the drawn core, characterised on its extraction at each corner
+(``doc/model.rst``). The code map was made on 2026-12-24 from the model bench
+runs at tt, ss_cold and ff_hot on commit 0798021, followed by ``python3
+model/codemap.py build/codemap`` as in commit f286008 (the steps of ``make
+codemap``). Its f0 is within 2.5 % of the transistors at code pairs 1, 26 and
+127 at every corner.
 
 .. figure:: f0_codes.png
 
-   f0 at the Q = 1 code pairs at tt, ss_cold and ff_hot, model (make
-   codemap, run pending).
+   f0 at the Q = 1 code pairs at tt, ss_cold and ff_hot, model (the code map
+   of 2026-12-24).
 
-The permitted input peak at f0 per code pair is the code map's peak_ua,
-listed below for the pairs of the BP figure. The full map covers every code
-from 1 to 127. The values are pending until the code map is run.
+The permitted input peak is the peak at f0 that gives a THD of -36 dB. The
+model includes the class-A limit of the Z copies and the second-order term of
+the transconductors, whose half tails leave saturation at high codes.
 
-.. list-table:: Permitted input peak at f0, model
+.. list-table:: Permitted input peak at f0, model (code map of 2026-12-24)
    :header-rows: 1
 
    * - Code pair
+     - f0 at tt (kHz)
      - tt (uA)
      - ss_cold (uA)
      - ff_hot (uA)
    * - 1, 1
-     - pending
-     - pending
-     - pending
+     - 143.35
+     - 0.205
+     - 0.202
+     - 0.19
+   * - 2, 2
+     - 255.98
+     - 0.571
+     - 0.584
+     - 0.52
+   * - 3, 3
+     - 346.56
+     - 0.958
+     - 0.977
+     - 0.879
+   * - 4, 4
+     - 421.41
+     - 1.31
+     - 1.33
+     - 1.23
    * - 6, 6
-     - pending
-     - pending
-     - pending
+     - 538.6
+     - 2.02
+     - 2.03
+     - 1.93
+   * - 8, 8
+     - 626.81
+     - 2.68
+     - 2.7
+     - 2.58
+   * - 10, 10
+     - 696.15
+     - 3.35
+     - 3.36
+     - 3.25
    * - 13, 13
-     - pending
-     - pending
-     - pending
+     - 776.88
+     - 4.32
+     - 4.32
+     - 4.23
+   * - 16, 16
+     - 839.15
+     - 5.25
+     - 5.24
+     - 5.17
+   * - 20, 20
+     - 903.76
+     - 6.35
+     - 6.29
+     - 6.3
    * - 26, 26
-     - pending
-     - pending
-     - pending
+     - 976.23
+     - 7.25
+     - 7.12
+     - 7.31
+   * - 32, 32
+     - 1030.9
+     - 7.44
+     - 7.27
+     - 7.54
+   * - 37, 37
+     - 1067.9
+     - 7.46
+     - 7.28
+     - 7.56
    * - 52, 52
-     - pending
-     - pending
-     - pending
+     - 1151.6
+     - 7.3
+     - 7.11
+     - 7.4
+   * - 64, 64
+     - 1201.7
+     - 7.1
+     - 6.75
+     - 7.23
+   * - 80, 80
+     - 1256
+     - 6.54
+     - 5.94
+     - 7.03
+   * - 100, 100
+     - 1312
+     - 5.64
+     - 4.79
+     - 6.53
    * - 127, 127
-     - pending
-     - pending
-     - pending
+     - 1375.8
+     - 4.53
+     - 3.7
+     - 5.9
+   * - 127, 127, transistors
+     - 1398
+     - 3.5
+     - 2.4 (estimate)
+     - above 5
+
+The transistor row is the check of the map at the top code. At tt it is
+interpolated between the 2 uA and 5 uA points of the THD sweep below. At
+ss_cold and ff_hot only the 5 uA figure of the sign-off run exists (-29.8 dB
+and -38.3 dB), and the ss_cold value assumes the THD falls by 6 dB for each
+halving of the peak, as a second harmonic does. The model reads the top-code
+peak 1 uA (tt) to 1.3 uA (ss_cold) high, mostly from the input fixture that
+the map leaves out. Above code pair 64, where the peak falls with the code,
+the integrator should therefore hold the input to the transistor figure of
+code pair 127, 2.4 uA over all corners. Below code pair 64 the map's figure
+stands. At code pair 26 it is on the safe side of the transistors (7.3 uA
+against about 8.2 uA at tt).
+
+The map's Q at the lowest codes reads lower than the transistors (0.86
+against 0.97 at code pair 1, tt), because it drives node A with an ideal
+current and leaves out the splitter. Only its f0 and permitted peak are used
+here.
 
 .. figure:: bp_response.png
 
@@ -554,8 +650,8 @@ At the 1 MHz code the 5 uA peak of the specification has 9.5 dB of margin
 at tt. At the top code the THD grows by 6 dB for each doubling of the peak,
 as a second harmonic does, and crosses -36 dB between 2 and 5 uA (near
 3.6 uA by interpolation). At code pair 1 each tail carries about 0.7 uA, and
-even 0.25 uA misses -36 dB, so the permitted peak there is below 0.25 uA.
-The code map gives the permitted peak for every code.
+even 0.25 uA misses -36 dB, so the permitted peak there is below 0.25 uA
+(0.2 uA in the code map).
 
 .. figure:: thd_peak.png
 

@@ -98,8 +98,10 @@ First review
        5 uA.
      - outside the binding rows
      - The permitted input peak is about IS/4 per code and never above 5 uA.
-     - The model's THD map across codes comes with the model (pending). The
-       top-code case is covered below.
+     - Code map of 2026-12-24 (model bench runs of commit 0798021): the
+       permitted peak is 0.21 uA at code 1, 0.57 uA at code 2 (the 250 kHz
+       code) and 7.3 uA at code 26 at tt, tabled per code in the
+       datasheet. The top-code case is covered below.
 
 Second review
 -------------
@@ -175,8 +177,12 @@ Third review
      - stretch row and datasheet
      - Q shift with continuous tails, and Z copies that saturate, in the
        model.
-     - Not run: the model is not built yet (pending). thd_hi on the drawn
-       core: -32.7 dB at tt, -29.8 dB at ss_cold (open, listed).
+     - model bench of commit 0798021 at every corner: Q shift 24.3 % at tt
+       (23.8 to 24.2 % elsewhere), missed and recorded. Code map of the same
+       runs: 4.5 uA permitted at code 127 at tt against about 3.5 uA on the
+       transistors, so the datasheet takes the transistor figure above code
+       64. thd_hi on the drawn core: -32.7 dB at tt, -29.8 dB at ss_cold
+       (open, listed).
    * - D4
      - MIM top plates wired in met1 to met3 stay open, since sky130A contacts
        them from met4 only.

@@ -22,7 +22,7 @@ With C1 on node A and C2 on node B, f0 = sqrt(gm1 gm2 / (C1 C2)) / 2 pi, Q = sqr
 
 ## Results
 
-The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from the `signoff run signoff/kulbiquad.toml` of commit a15c592 (2026-12-24, 1119 s on 8 cores shared with other work). The drawn core's DRC and LVS come from the `signoff run signoff/core.toml` of commit e40e147, whose netlists and layout script differ from a15c592 in comments only. Rows marked model are figures of the Verilog-A model (`doc/model.rst`), characterised on the extracted core at the same corner. Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
+The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from the `signoff run signoff/kulbiquad.toml` of commit a15c592 (2026-12-24, 1119 s on 8 cores shared with other work). The drawn core's DRC and LVS come from the `signoff run signoff/core.toml` of commit e40e147, whose netlists and layout script differ from a15c592 in comments only. Rows marked model are figures of the Verilog-A model (`doc/model.rst`), characterised on the extracted core at the same corner. They come from the model bench runs of commit 0798021 (`signoff sim signoff/kulbiquad.toml model --corner CORNER`, 2026-12-24) and the code map made from them, after the model gained the transconductors' second-order term; the run of a15c592 gave the same f0 figures within 0.1 kHz. The model reads the permitted peak at code 127 about 1 uA high against the transistors (`doc/datasheet.rst`). Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs.
 
 ![drawn core](doc/core_layout.png)
 
@@ -54,9 +54,10 @@ The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic'
 | amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.158 % | 0.123 % | 0.167 % | extracted |
 | THD, 5 uA at f0 of code 127 | at most -36 dB (own row) | -32.7 dB | -29.8 dB | -38.3 dB | extracted |
 | DAC error at code 127, tail at 0.15 V | -2 to +2 % (own row) | -0.80 % | -0.74 % | -0.98 % | schematic |
-| model f0 at the 1 MHz code | 950 to 1050 kHz, tt (own row) | 977.9 kHz | 845.1 kHz | 1139.5 kHz | model |
-| model f0 against the transistors at the 1 MHz code | at most 5 % | 0.32 % | 0.25 % | 0.46 % | model |
-| f0 shift for Q from 1 to 2 at constant IS1 IS2 | at most 3 % (stretch) | 24.2 % | 24.1 % | 23.7 % | model |
+| model f0 at the 1 MHz code | 950 to 1050 kHz, tt (own row) | 977.8 kHz | 845.0 kHz | 1139.5 kHz | model |
+| model f0 against the transistors at the 1 MHz code | at most 5 % | 0.33 % | 0.26 % | 0.46 % | model |
+| f0 shift for Q from 1 to 2 at constant IS1 IS2 | at most 3 % (stretch) | 24.3 % | 24.2 % | 23.8 % | model |
+| permitted input peak at f0 (THD -36 dB), code 1, 26, 127 | none | 0.21, 7.3, 4.5 uA | 0.20, 7.1, 3.7 uA | 0.19, 7.3, 5.9 uA | model |
 
 ### Sequencer
 
@@ -106,7 +107,7 @@ The targets need ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenROAD wi
 | READY | output | rises 12 us after PD falls, once the filter has settled |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
-The input peak at f0 should stay below about IS/4, and never above 5 uA, where the class-A conveyors and copies run out of current. At the top codes even 5 uA exceeds the THD limit, as the pending list records.
+The input peak at f0 must stay below the permitted peak of the code, tabled in `doc/datasheet.rst` from the code map: about 0.2 uA at code 1, 7.3 uA at code 26, and 2.4 uA over all corners above code 64, where the transconductors' half tails limit it. At the top codes even 5 uA exceeds the THD limit, as the pending list records.
 
 ## Layout of the project
 
