@@ -497,9 +497,9 @@ of the model bench runs above (code 26).
      - -29.8, -33.3
      - -38.3, -37.7
    * - permitted peak at code 1, 26 and 127, model (uA)
-     - <0.25, 7.3, 4.5
-     - <0.25, 7.1, 3.7
-     - <0.25, 7.3, 5.9
+     - 0.21, 7.3, 4.5
+     - 0.20, 7.1, 3.7
+     - 0.19, 7.3, 5.9
 
 The map's f0 stays within 2.5 % of the transistors at codes 1, 26 and 127, at
 every corner. Its Q and gain at code 26 read a little higher than in the model
@@ -565,8 +565,11 @@ permitted peak now rises with the code to its largest value at code 37
 grows, to 4.5, 3.7 and 5.9 uA at code 127.
 
 At code 1 the map is within 1.2 dB of the transistors at every amplitude.
-Both are past -36 dB at 0.25 uA, so the permitted peak there is below the
-map's lowest amplitude and is written as <0.25.
+Both are past -36 dB at 0.25 uA. The map's amplitudes now start at 0.05 uA,
+and its permitted peak at code 1 is 0.21 uA at tt, 0.20 uA at ss_cold and
+0.19 uA at ff_hot (code map of 2026-12-24, made from the model bench runs of
+commit 0798021). A peak below the lowest amplitude would be written as
+<0.05.
 
 At code 26 the map reads 3.3 to 5.3 dB less THD than the transistors from
 0.25 to 2 uA, where h_2 is small (it changes sign near code 15). At 8 uA it
