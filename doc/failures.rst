@@ -315,6 +315,26 @@ Gmin stepping in the characterisation at ff_hot
    3 at the others (model bench, ff_hot). This is not fixed, and the run time
    is within the bench's budget.
 
+Model THD at the top code 23 dB too optimistic
+   The model's transconductor was an odd tanh, so at code 127 it read -55.6 dB
+   for a 5 uA peak against -32.7 dB on the transistors (code map check, tt).
+   Open-loop sweeps traced the second harmonic to the half tails, which leave
+   saturation on the falling side at high IS: with ideal sinks in their place
+   the second-order coefficient fell 17 times. A second-order term h2(IS),
+   fitted from a three-point input sweep of the tail, brings the map to
+   -35.1 dB at tt and -33.3 dB at ss_cold (-29.8 dB on the transistors).
+
+Even-order sweep on the Gm grid
+   Running the new sweep on the 81-point tail grid of the Gm fit added 165 s
+   at ff_hot, where every DC point needs gmin stepping (model bench, ff_hot).
+   It now runs on 17 tail points and adds 38 s there.
+
+Permitted peak clamped without a word
+   When the THD at the smallest amplitude was already past -36 dB, the map
+   wrote that amplitude as the permitted peak (code 1). It now writes "<" and
+   the amplitude, and the amplitudes start at 0.05 uA, which gives 0.21 uA at
+   code 1, tt.
+
 Open misses
 -----------
 
