@@ -130,9 +130,9 @@ def run_filter(folder, name, title, core_lines, parameters="", osdi=False):
 
 # OPEN-LOOP CHARACTERISATION
 
-def ac_probe(source, name, f0, signals):
+def ac_probe(source, name, f0, signals, sweep="lin 3 1k"):
     """One AC run driven from a single source, written to one file."""
-    lines = [f"alter @{source}[acmag] = 1", f"ac lin 3 1k {f0}"]
+    lines = [f"alter @{source}[acmag] = 1", f"ac {sweep} {f0}"]
     lines += [f"let {vector} = {expression}" for vector, expression in signals]
     lines += [f"wrdata {name} {' '.join(vector for vector, _ in signals)}",
               f"alter @{source}[acmag] = 0"]
@@ -421,6 +421,11 @@ def write_params(path, one, two, extra, vdd):
 # NODE ADMITTANCES AT F0
 
 def admittance_deck(core_lines, op, f0, osdi):
+    probes = "\n".join(
+        ac_probe(source, f"NAME_{node}.txt", f0,
+                 [(f"a{node}r", "-real(i(va))"), (f"a{node}i", "-imag(i(va))"),
+                  (f"b{node}r", "-real(i(vb))"), (f"b{node}i", "-imag(i(vb))")], sweep=f"lin 1 {f0}")
+        for source, node in (("va", "a"), ("vb", "b")))
     return f"""kulbiquad model: admittance of the integrating nodes A and B at f0
 .include {os.environ['SIGNOFF_HEADER']}
 {core_lines}
@@ -441,21 +446,7 @@ ITAIL2 is2 0 {{is2}}
 XCORE vcm x1 x1 b a x2 x2 x2 a b out a b is1 is2 ib2 ib3 en3 pda clamp vdd 0 core
 """ + control(f"""
 op
-alter @va[acmag] = 1
-ac lin 1 {f0} {f0}
-let aar = -real(i(va))
-let aai = -imag(i(va))
-let bar = -real(i(vb))
-let bai = -imag(i(vb))
-wrdata NAME_a.txt aar aai bar bai
-alter @va[acmag] = 0
-alter @vb[acmag] = 1
-ac lin 1 {f0} {f0}
-let abr = -real(i(va))
-let abi = -imag(i(va))
-let bbr = -real(i(vb))
-let bbi = -imag(i(vb))
-wrdata NAME_b.txt abr abi bbr bbi
+{probes}
 """, osdi)
 
 
