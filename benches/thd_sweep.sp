@@ -16,6 +16,8 @@ foreach code 1 26 127
   reset
 
   * f0 of this pair
+  * fsig is cleared first, so a failed meas leaves no earlier pair's frequency behind.
+  unset fsig
   op
   ac dec 200 50k 10meg
   let gain = mag(i(vout))
@@ -35,6 +37,8 @@ foreach code 1 26 127
     tran $tstep $tstop 0 $tstep
     let iout = i(vout)
     wrdata thd_c{$code}_p{$peak}u.txt iout
+    * A transient that fails must find no earlier waveform to write.
+    destroy all
   end
 end
 .endc

@@ -611,8 +611,12 @@ Distortion
 ----------
 
 The THD at f0 was run on the transistors at three code pairs and six input
-peaks, at tt. Each tone runs for 20 periods and the THD is taken over the
-last 10, up to the tenth harmonic.
+peaks, at tt (signoff sim signoff/datasheet/datasheet.toml thd_sweep
+--corner tt --samples 0, 2026-12-24). Each tone runs for 20 periods and the
+THD is taken over the last 10, up to the tenth harmonic. The deck has since
+been made to clear its test frequency and waveforms between runs, and a
+shortened copy of it, at code pair 26 with 1 and 5 uA, gave the same
+-60.0 dB and -45.5 dB.
 
 .. list-table:: THD at f0 against the input peak, extracted core, tt
    :header-rows: 1

@@ -36,6 +36,9 @@ class BenchError(Exception):
 # DECK RUNNER
 
 def run_deck(folder, name, text, outputs):
+    for output in outputs:
+        if os.path.exists(os.path.join(folder, output)):
+            os.remove(os.path.join(folder, output))
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -478,7 +481,8 @@ def q_at_ratio(folder, index, op, product, log_ratio):
                       f"wrdata {name}.txt hr hi"])
     try:
         codemap.run(folder, name, codemap.deck(folder, {"op.vcm": op["vcm"], "op.vout": op["vout"]}, body,
-                                                os.environ["SIGNOFF_HEADER"]))
+                                                os.environ["SIGNOFF_HEADER"]),
+                     [name + ".txt"])
     except codemap.MapError as error:
         raise BenchError(str(error)) from None
     table = read_table(os.path.join(folder, name + ".txt"))

@@ -75,7 +75,13 @@ set wr_vecnames
 """
 
 
-def run(folder, name, text):
+def run(folder, name, text, outputs):
+    # Outputs of an earlier map in the same folder are removed first, so a
+    # run that writes nothing can never pass for one that did.
+    files = [os.path.join(folder, output) for output in outputs]
+    for file in files:
+        if os.path.exists(file):
+            os.remove(file)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -89,6 +95,9 @@ def run(folder, name, text):
             lower = line.strip().lower()
             if lower.startswith("error") or "singular matrix" in lower or "timestep too small" in lower:
                 raise MapError(f"{name}: {line.strip()} (see {log})")
+    for file in files:
+        if not os.path.isfile(file):
+            raise MapError(f"{name}: {os.path.basename(file)} was not written, see {log}")
 
 
 # AC OVER CODE PAIRS
@@ -115,7 +124,8 @@ def ac_map(folder, params, pairs):
         lines += [f"alterparam ist1={code1 * unit:.6g}", f"alterparam ist2={code2 * unit:.6g}", "reset",
                   "ac dec 60 10k 30meg", "let hr = real(i(vout))", "let hi = imag(i(vout))",
                   f"wrdata ac_{index}.txt hr hi", "destroy all"]
-    run(folder, "ac_map", deck(folder, params, "\n".join(lines)))
+    run(folder, "ac_map", deck(folder, params, "\n".join(lines)),
+        [f"ac_{index}.txt" for index in range(len(pairs))])
     results = []
     for index, pair in enumerate(pairs):
         table = read_table(os.path.join(folder, f"ac_{index}.txt"))
@@ -134,7 +144,8 @@ def thd_curve(folder, params, code, unit, f0):
         lines += [f"alterparam amp={amplitude:.6g}", "reset",
                   f"tran {step:.6g} {SETTLE_PERIODS / f0:.6g} 0 {step:.6g}",
                   "let iout = i(vout)", f"wrdata thd_{code}_{index}.txt iout", "destroy all"]
-    run(folder, f"thd_{code}", deck(folder, params, "\n".join(lines)))
+    run(folder, f"thd_{code}", deck(folder, params, "\n".join(lines)),
+        [f"thd_{code}_{index}.txt" for index in range(len(AMPLITUDES))])
     curve = []
     for index in range(len(AMPLITUDES)):
         table = read_table(os.path.join(folder, f"thd_{code}_{index}.txt"))
