@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas.data import MeasError, column, read_table  # noqa: E402
+from meas.data import MeasError, column, print_figures, read_table  # noqa: E402
 from meas.figures import thd  # noqa: E402
 
 
@@ -39,9 +39,7 @@ def main():
         print(f"post_thd_sweep: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("post_thd_sweep", figures)
 
 
 if __name__ == "__main__":

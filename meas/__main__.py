@@ -1,9 +1,7 @@
 import argparse
 import sys
 
-import numpy as np
-
-from .data import MeasError, column, read_table
+from .data import MeasError, column, print_figures, read_table
 from .figures import bandpass, phase_margin, rejection, thd, wake, worst_settle
 
 
@@ -94,13 +92,7 @@ def main(argv=None):
     except MeasError as error:
         print(f"meas {arguments.command}: error: {error}", file=sys.stderr)
         return 1
-    for name, value in results:
-        if not np.isfinite(value):
-            print(f"meas {arguments.command}: error: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(f"meas {arguments.command}", results)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -70,3 +71,14 @@ def time_axis(time, *signals):
     # wrdata prints nine digits, so two very close steps can share one time value.
     keep = np.append(step > 0, True)
     return (time[keep],) + tuple(signal[keep] for signal in signals)
+
+
+def print_figures(tool, results):
+    """Prints name = value lines, or nothing and 1 when any value is not finite."""
+    for name, value in results:
+        if not np.isfinite(value):
+            print(f"{tool}: error: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
