@@ -29,7 +29,13 @@ VPIB3 IB3 IB3C 0
 VPVDD VDD VDDC 0
 
 * ESTIMATED WIRE LOADS
-* A, B and the X nets are wired inside the drawn core, whose extraction carries them.
+* A, B, X1 and X2 are joined here, between the core's pins and the splitter, so
+* their wires are estimated here too. The wires inside the core are in its extraction.
+CWA A VSS 20f
+CWB B VSS 25f
+CWAB A B 8f
+CWX1 X1 VSS 20f
+CWX2 X2 VSS 20f
 CWIN IN VSS 80f
 CWOUT OUT VSS 50f
 CWVCM VCM VSS 150f
