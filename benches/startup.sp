@@ -25,7 +25,7 @@ save @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
 save i(v.xdut.xana.xcore.vpib2) i(v.xdut.xana.xcore.vpib3)
 save i(v.xdut.xana.xcore.vpis1) i(v.xdut.xana.xcore.vpis2) i(v.xdut.xana.xcore.vpvdd)
 save v(vdd) v(pd)
-tran 2n 12u 0 2n
+tran 20n 10u 0 20n
 let ib_splitter = @m.xdut.xana.xcore.xspl.xmr0.msky130_fd_pr__nfet_01v8[id]
 let iu_idac1 = @m.xdut.xana.xcore.xdac1.xrl0.msky130_fd_pr__nfet_01v8[id]
 let iu_idac2 = @m.xdut.xana.xcore.xdac2.xrl0.msky130_fd_pr__nfet_01v8[id]
