@@ -11,14 +11,15 @@ XDUT in cm out iref pd clk en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d
 + ready vdd 0 kulbiquad
 
 .control
-tran 2n 6.5u 0 2n
+tran 2n 5.5u 0 2n
 let clamp_frac = v(xdut.clamp)/v(vdd)
 meas tran tclamp when clamp_frac=0.5 fall=1
-meas tran idd avg i(vdd) from=5.5u to=6.5u
-meas tran vsupply avg v(vdd) from=5.5u to=6.5u
+meas tran idd avg i(vdd) from=4.9u to=5.5u
+meas tran vsupply avg v(vdd) from=4.9u to=5.5u
 
-* The window follows CLAMP's release at 4.2 us; the counter still runs there, so its
-* clocked current is counted too. tclamp enters the figure so that a run in which
+* The window starts 0.8 us after CLAMP's release at 4.1 us, more than two envelope
+* time constants of the filter. The counter still runs there, so its clocked current
+* is counted too. tclamp enters the figure so that a run in which
 * CLAMP never falls is void.
 let p_uw = -idd*vsupply*1e6 + 0*tclamp
 print p_uw
