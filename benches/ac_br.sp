@@ -1,6 +1,6 @@
 kulbiquad ac_br: BR response at the 1 MHz, Q = 1 code
 .include spice/kulbiquad.spice
-.param en1=1 en2=0 en3=1 code1=26 code2=26
+.param en1=1 en2=0 en3=1 code1=26 code2=26 fine1=0 fine2=0
 VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/static.inc

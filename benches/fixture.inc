@@ -46,3 +46,31 @@ RD23 d23s d23 1k
 RD24 d24s d24 1k
 RD25 d25s d25 1k
 RD26 d26s d26 1k
+VF10 f10s 0 {vdd*(floor(fine1)-2*floor(fine1/2))}
+VF11 f11s 0 {vdd*(floor(fine1/2)-2*floor(fine1/4))}
+VF12 f12s 0 {vdd*(floor(fine1/4)-2*floor(fine1/8))}
+VF13 f13s 0 {vdd*(floor(fine1/8)-2*floor(fine1/16))}
+VF14 f14s 0 {vdd*(floor(fine1/16)-2*floor(fine1/32))}
+VF15 f15s 0 {vdd*(floor(fine1/32)-2*floor(fine1/64))}
+VF16 f16s 0 {vdd*(floor(fine1/64)-2*floor(fine1/128))}
+VF20 f20s 0 {vdd*(floor(fine2)-2*floor(fine2/2))}
+VF21 f21s 0 {vdd*(floor(fine2/2)-2*floor(fine2/4))}
+VF22 f22s 0 {vdd*(floor(fine2/4)-2*floor(fine2/8))}
+VF23 f23s 0 {vdd*(floor(fine2/8)-2*floor(fine2/16))}
+VF24 f24s 0 {vdd*(floor(fine2/16)-2*floor(fine2/32))}
+VF25 f25s 0 {vdd*(floor(fine2/32)-2*floor(fine2/64))}
+VF26 f26s 0 {vdd*(floor(fine2/64)-2*floor(fine2/128))}
+RF10 f10s f10 1k
+RF11 f11s f11 1k
+RF12 f12s f12 1k
+RF13 f13s f13 1k
+RF14 f14s f14 1k
+RF15 f15s f15 1k
+RF16 f16s f16 1k
+RF20 f20s f20 1k
+RF21 f21s f21 1k
+RF22 f22s f22 1k
+RF23 f23s f23 1k
+RF24 f24s f24 1k
+RF25 f25s f25 1k
+RF26 f26s f26 1k

@@ -6,8 +6,8 @@ VPDA pda 0 0
 
 XBIAS iref pda vcm vcm cm cm ib1 ib2 ib3 iu1b iu2 vdd 0 bias
 VIU iu1b iu1 0
-XDAC1 d10 d11 d12 d13 d14 d15 d16 iu1 is1 pda vdd 0 idac
-XDAC2 d20 d21 d22 d23 d24 d25 d26 iu2 is2 pda vdd 0 idac
+XDAC1 d10 d11 d12 d13 d14 d15 d16 fine fine fine fine fine fine fine iu1 is1 pda vdd 0 idac
+XDAC2 d20 d21 d22 d23 d24 d25 d26 fine fine fine fine fine fine fine iu2 is2 pda vdd 0 idac
 
 * UNUSED BIAS OUTPUTS INTO DIODE LOADS
 XL1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,6 +30,7 @@ VD23 d23 0 0
 VD24 d24 0 0
 VD25 d25 0 0
 VD26 d26 0 0
+VFINE fine 0 0
 
 * OTA TAILS HELD AT THEIR LOWEST VOLTAGE
 VIS1 is1 0 0.15

@@ -1,6 +1,6 @@
 kulbiquad span: f0 at the lowest and highest Q = 1 code pairs
 .include spice/kulbiquad.spice
-.param en1=0 en2=1 en3=0 code1=1 code2=1
+.param en1=0 en2=1 en3=0 code1=1 code2=1 fine1=0 fine2=0
 VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/static.inc

@@ -1,6 +1,6 @@
 kulbiquad stab: loop gain of every regulating amplifier, BR and BP modes, three CM loads
 .include spice/kulbiquad.spice
-.param en1=1 en2=0 en3=1 code1=26 code2=26
+.param en1=1 en2=0 en3=1 code1=26 code2=26 fine1=0 fine2=0
 VDD vdd 0 {vdd}
 .include benches/fixture.inc
 VPDA pdas 0 0
@@ -10,6 +10,7 @@ RCLAMP clamps clamp 1k
 ISIG in cm dc 0
 
 XDUT in s_in cm s_cm out iref en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d23 d24 d25 d26
++ f10 f11 f12 f13 f14 f15 f16 f20 f21 f22 f23 f24 f25 f26
 + pda clamp vcm s_vcm x1 s_x1 x2 s_x2 vdd 0 kulbiquad_core
 
 * CM LOAD

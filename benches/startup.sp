@@ -1,6 +1,6 @@
 kulbiquad startup: bias currents after a supply ramp with PD high and after PD falls, BR mode
 .include spice/kulbiquad.spice
-.param en1=1 en2=0 en3=1 code1=26 code2=26
+.param en1=1 en2=0 en3=1 code1=26 code2=26 fine1=0 fine2=0
 .include benches/fixture.inc
 .include benches/clocked.inc
 ISIG in cm dc 0
@@ -14,6 +14,7 @@ VPD pds 0 pwl(0 0 2u {vdd} 3u {vdd} 3.001u 0)
 .option method=gear
 
 XDUT in cm out iref pd clk en1 en2 en3 d10 d11 d12 d13 d14 d15 d16 d20 d21 d22 d23 d24 d25 d26
++ f10 f11 f12 f13 f14 f15 f16 f20 f21 f22 f23 f24 f25 f26
 + ready vdd 0 kulbiquad
 
 .control

@@ -1,6 +1,6 @@
 kulbiquad thd_hi: 5 uA peak at f0 of the top code pair, the class-A limit
 .include spice/kulbiquad.spice
-.param en1=0 en2=1 en3=0 code1=127 code2=127
+.param en1=0 en2=1 en3=0 code1=127 code2=127 fine1=0 fine2=0
 VDD vdd 0 {vdd}
 .include benches/fixture.inc
 .include benches/static.inc

@@ -5,12 +5,15 @@
 * FILTER CORE WITH OPEN SENSE PINS
 .subckt kulbiquad_core IN INS CM CMS OUT IREF EN1 EN2 EN3
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6
++ F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 F1_6 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F2_6
 + PDA CLAMP VCM VCMS X1 XS1 X2 XS2 VDD VSS
 
 * BIAS AND TUNING
 XBIAS IREF PDA VCM VCMS CM CMS IB1 IB2 IB3 IU1 IU2 VDD VSS bias
-XDAC1 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 IU1 IS1 PDA VDD VSS idac
-XDAC2 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 IU2 IS2 PDA VDD VSS idac
+XDAC1 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6
++ F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 F1_6 IU1 IS1 PDA VDD VSS idac
+XDAC2 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6
++ F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F2_6 IU2 IS2 PDA VDD VSS idac
 
 * SIGNAL PATH
 XSPL IN INS EN1 EN2 EN3 PDA CLAMP X2 A X1 VCM IB1 VDD VSS splitter
@@ -47,8 +50,10 @@ CWIS2 IS2 VSS 20f
 * MACRO, ANALOG PART
 .subckt kulbiquad_analog IN CM OUT IREF EN1 EN2 EN3
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6
++ F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 F1_6 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F2_6
 + PDA CLAMP VDD VSS
 XCORE IN IN CM CM OUT IREF EN1 EN2 EN3
 + D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6
++ F1_0 F1_1 F1_2 F1_3 F1_4 F1_5 F1_6 F2_0 F2_1 F2_2 F2_3 F2_4 F2_5 F2_6
 + PDA CLAMP VCM VCM X1 X1 X2 X2 VDD VSS kulbiquad_core
 .ends kulbiquad_analog
