@@ -234,3 +234,43 @@ def phase_margin(frequency, loop, name="loop"):
     fraction = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     phase = np.degrees(np.unwrap(np.angle(loop)))
     return 180 + phase[index] + fraction * (phase[index + 1] - phase[index])
+
+
+# FINE CODES
+
+FINE_BITS = 7
+
+
+def code_step(f0_low, f0_high):
+    """f0 step from one code to the next, in percent of the lower code's f0."""
+    if not (f0_low > 0 and f0_high > 0):
+        raise MeasError("both f0 values must be positive")
+    return 100 * (f0_high / f0_low - 1)
+
+
+def fine_currents(base, bits):
+    """Current of every fine code over one coarse code, from the current at fine code 0
+    and the increment that each fine bit adds on its own."""
+    bits = np.asarray(bits, dtype=float)
+    if len(bits) != FINE_BITS:
+        raise MeasError(f"{len(bits)} fine bit increments, expected {FINE_BITS}")
+    codes = np.arange(2 ** FINE_BITS)
+    selected = (codes[:, None] >> np.arange(FINE_BITS)) & 1
+    return base + selected @ bits
+
+
+def search_gap(currents, next_base):
+    """Largest relative step (%) between the sorted currents of one coarse code, up to the
+    first one at or above next_base (the next coarse code at fine code 0), or up to
+    next_base itself when none reaches it."""
+    currents = np.sort(np.asarray(currents, dtype=float))
+    if len(currents) == 0 or currents[0] <= 0 or next_base <= 0:
+        raise MeasError("currents must be positive")
+    above = np.nonzero(currents >= next_base)[0]
+    if len(above):
+        path = currents[:above[0] + 1]
+    else:
+        path = np.append(currents, next_base)
+    if len(path) < 2:
+        return 0.0
+    return 100 * np.max(path[1:] / path[:-1] - 1)
