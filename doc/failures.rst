@@ -77,6 +77,53 @@ Currents read through ideal sources drifted in transients
    The DAC bench now reads its currents at DC. The start-up bench, which reads
    currents through 0 V sources in a transient, uses gear integration.
 
+Fine DAC from a divided trunk
+   The first fine DAC split the current of a two-unit trunk on the coarse gate
+   line among 128 lvt devices (W = 2, L = 8), whose drains were steered either
+   to IS or to VDD, so that no fine device would ever turn off. With 64 of them
+   on IS the trunk's drain sat at 0.117 V, and the bit gave only 87 % of its
+   current at V(IS) = 0.15 V and moved 13 % from 0.2 to 1.2 V (DAC decks run by
+   hand, tt, ss_cold and ff_hot). To keep the trunk's drain low the dividers
+   must together be as wide as the trunk, and 128 of them are then each too
+   small to match. The fine bits are now strings of unit devices on the coarse
+   gate line, each under an lvt shield scaled to its current.
+
+Fine units on a gate line of their own
+   Units biased at a unit / 64 from a second reference diode would match well,
+   but that diode carries a unit at most, and the gates of the bits that are
+   on (17 to 35 pF) would take 8 us or more to charge after PD falls, against
+   READY at 12 us. This was estimated by hand and not simulated. The strings
+   keep every fine gate on the coarse gate line, which IU charges.
+
+Strings 11 % heavy
+   Strings of 16/1 devices carried 10 to 13 % more than p/s of a unit at every
+   bit and corner, and strings of 16/1.1 and 16/1.15 devices as much or more
+   (DAC decks run by hand, tt, ss_cold and ff_hot, V(IS) from 0.12 to 0.9 V).
+   The string device is now 14.4 um wide, and the fine LSB is a unit / 64
+   within +0.5 to +1.0 % at the three corners (fine_gap deck run by hand,
+   nominal).
+
+Carry of fine bit 5 short of margin
+   With bits 4 and 5 as strings of four devices (4 and 8 devices in all), the
+   step at the carry into bit 5 had a sigma of 0.41 fine LSB, and the largest
+   gap over 30 samples was 2.03 % at coarse code 1, where 2.4 LSB of room
+   leave 3.3 sigma (signoff sim of the fine_gap bench, 30 samples, tt, on that
+   first sizing, which was never committed). Strings of eight, with 16 and 32
+   devices, halve that sigma.
+
+Every fine code simulated in the gap bench
+   A gap deck that set all 14 code pins and solved 55 codes took 72 to 89 s a
+   sample, because every op starts again from gmin stepping (about 1.2 s with
+   both DACs). The bench now solves each fine bit alone over coarse code 1,
+   every coarse code at fine code 0 and five full codes, at one tail voltage,
+   in 21 ops and 14 s. The post sums the bits into every fine code and checks
+   the sum against the full codes (within 0.001 % in every sample).
+
+Loop values lost at every op
+   Loop counters made with let lived in the plot of the op before and were
+   gone once the next op opened a new plot. The gap bench keeps them in shell
+   variables.
+
 Bias
 ----
 

@@ -64,7 +64,8 @@ def test_step_of_two_bandpasses():
 
 
 def test_step_downwards_reads_negative():
-    result, figures = run_meas("step", CASES / "step_high.txt", CASES / "step_low.txt")
+    result, figures = run_meas("step", bandpass_file("step_high.txt", 252e3),
+                               bandpass_file("step_low.txt", 250e3))
     assert result.returncode == 0, result.stderr
     assert figures["step_pct"] == pytest.approx(-0.794, abs=0.01)
 

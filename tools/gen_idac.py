@@ -26,9 +26,11 @@ FINE_STRINGS = [  # (series, parallel) of fine bit 0 to 6, from one unit / 64 to
     (32, 1),
     (16, 1),
     (8, 1),
-    (8, 2),   # the carries of bits 4 to 6 set the gap at coarse code 1, 1 to 2.4 LSB of room
+    (8, 2),   # bits 4 to 6 set the carries that bind at coarse code 1 (1 to 2.4 LSB of room)
     (8, 4),   # 32 devices, sigma about 0.12 fine LSB
-    (4, 4),   # 16 devices, sigma about 0.34 fine LSB against 2.2 LSB of room at fine code 64
+    (8, 8),   # 64 devices, sigma about 0.17 fine LSB; strings of eight, as in bits 3 to 5,
+              # because a string's excess current depends on its length (4 would leave bit 6
+              # 1 % light against bits 4 and 5)
 ]
 # An lvt shield on each string at the unit's current density holds the string's top
 # drain near 0.09 V as in a unit, so every bit saturates at 0.12 V and the drain
