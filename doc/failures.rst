@@ -111,6 +111,21 @@ Carry of fine bit 5 short of margin
    first sizing, which was never committed). Strings of eight, with 16 and 32
    devices, halve that sigma.
 
+Top fine bit light as strings of four
+   With bit 6 as four strings of four and bits 4 and 5 as strings of eight,
+   the longer strings ran 0.6 to 1 % heavier, so the step into bit 6 shrank
+   to 0.43 to 0.62 LSB (fine_gap deck run by hand, nominal, tt, ss_cold and
+   ff_hot) and the f0 step from fine code 63 to 64 read 0.24 to 0.36 % (fine_step
+   bench, same corners, uncommitted). Bit 6 is now eight strings of eight, and
+   the carries into bits 4 to 6 are 1.06 to 1.43 LSB.
+
+Narrow strings for the low bits
+   Strings of 3.6 um devices would cut bits 0 to 3 from 120 devices to 30, but
+   they carried 2 to 13 % less than their weight, by a different amount at
+   each corner (strings run by hand, tt, ss_cold and ff_hot). Over bits 0 to 3
+   that is up to 1.5 LSB at the carry into bit 4, so the low bits keep
+   full-width devices.
+
 Every fine code simulated in the gap bench
    A gap deck that set all 14 code pins and solved 55 codes took 72 to 89 s a
    sample, because every op starts again from gmin stepping (about 1.2 s with
