@@ -17,10 +17,10 @@ W_HIGH, L_HIGH = 16, 1    # nfet_01v8_lvt, shields the lower drain
 # Each fine bit hangs on the coarse gate line, so it needs no reference of its own and
 # settles with the coarse bits. Its weight comes from series and parallel strings of one
 # device: s devices in series and p strings give p/s of a unit, and the string averages
-# the mismatch of its s p devices. Strings of 1 um devices carry about 11 % more than a
-# unit of the same W/L, so the string device is 14.4 um wide to bring the fine LSB back
-# to a unit / 64.
-W_STRING, L_STRING = 14.4, 1
+# the mismatch of its s p devices. Strings of 1 um devices under the shields below carry
+# about 15 % more than a unit of the same W/L, so the string device is 13.6 um wide to
+# bring the fine LSB back to a unit / 64.
+W_STRING, L_STRING = 13.6, 1
 FINE_STRINGS = [  # (series, parallel) of fine bit 0 to 6, from one unit / 64 to one unit
     (64, 1),  # 64 in series for a unit / 64 at the unit's gate voltage
     (32, 1),
@@ -32,10 +32,12 @@ FINE_STRINGS = [  # (series, parallel) of fine bit 0 to 6, from one unit / 64 to
               # because a string's excess current depends on its length (4 would leave bit 6
               # 1 % light against bits 4 and 5)
 ]
-# An lvt shield on each string at the unit's current density holds the string's top
-# drain near 0.09 V as in a unit, so every bit saturates at 0.12 V and the drain
-# voltage reaches no string. Its W/L is p/s of the unit's upper half.
-SHIELD_MIN_W = 0.42       # narrowest lvt device; the LSB shield takes L instead
+# An lvt shield on each bit holds the strings' top drain near 0.13 V, so every bit
+# saturates at 0.12 V and the drain voltage reaches no string. The shield is twice as
+# wide per ampere as a unit's upper half, and 2 um long: the string's current then moves
+# 0.16 % for 20 % of shield width, against 1 % with a shield sized like a unit's upper
+# half, whose mismatch widened the carries.
+W_SHIELD_UNIT, L_SHIELD = 64, 2   # width for one unit of current; bit 0 takes 1 um
 
 # SWITCHES AND LOGIC
 W_SWITCH, L_SWITCH = 0.42, 0.5   # gate switches carry no DC current; L = 0.5 for low leakage at ff_hot
@@ -55,10 +57,7 @@ def fet(name, d, g, s, b, model, w, l):
 
 
 def shield_size(series, parallel):
-    ratio = W_HIGH / L_HIGH * parallel / series
-    if ratio >= SHIELD_MIN_W:
-        return round(ratio, 3), L_HIGH
-    return SHIELD_MIN_W, round(SHIELD_MIN_W / ratio, 3)
+    return round(W_SHIELD_UNIT * parallel / series, 3), L_SHIELD
 
 
 COARSE_BITS = [(f"{bit}", f"D{bit}") for bit in range(7)]   # (name of the gate line and logic, pin)
