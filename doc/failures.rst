@@ -95,29 +95,43 @@ Fine units on a gate line of their own
    READY at 12 us. This was estimated by hand and not simulated. The strings
    keep every fine gate on the coarse gate line, which IU charges.
 
-Strings 11 % heavy
+Strings heavier than their weight
    Strings of 16/1 devices carried 10 to 13 % more than p/s of a unit at every
    bit and corner, and strings of 16/1.1 and 16/1.15 devices as much or more
    (DAC decks run by hand, tt, ss_cold and ff_hot, V(IS) from 0.12 to 0.9 V).
-   The string device is now 14.4 um wide, and the fine LSB is a unit / 64
-   within +0.5 to +1.0 % at the three corners (fine_gap deck run by hand,
-   nominal).
+   The string device was narrowed to 14.4 um, and to 13.6 um once the wider
+   shields below added about 4 %. The fine LSB is now a unit / 64 within -1.5
+   to +0.8 % at the three corners (fine_gap deck run by hand, nominal).
 
 Carry of fine bit 5 short of margin
    With bits 4 and 5 as strings of four devices (4 and 8 devices in all), the
    step at the carry into bit 5 had a sigma of 0.41 fine LSB, and the largest
    gap over 30 samples was 2.03 % at coarse code 1, where 2.4 LSB of room
    leave 3.3 sigma (signoff sim of the fine_gap bench, 30 samples, tt, on that
-   first sizing, which was never committed). Strings of eight, with 16 and 32
-   devices, halve that sigma.
+   first sizing, which was never committed). Strings of eight with 16, 32 and
+   64 devices for bits 4 to 6 did not help: the carries into bits 5 and 6
+   still had sigmas of 0.32 and 0.35 LSB, and the largest gap was 2.06 %
+   (same bench, commit b6c1a38). The spread came from the shields below.
+
+Shield mismatch in every fine bit
+   Each bit had one lvt shield sized like a unit's upper half (W/L = 16 p/s at
+   L = 1). The strings' top drain then sat at 0.09 V, where the strings are not
+   fully saturated, and 20 % more shield width moved bit 5 by 0.7 to 1.5 %
+   over the corners (strings run by hand, tt, ss_cold and ff_hot). Shields
+   twice as wide per ampere at L = 2 lift that drain to 0.13 V and move the
+   bit by 0.1 to 0.3 % for the same width. The nominal carries are now 0.96
+   to 1.01 LSB at the three corners (fine_gap deck run by hand). Over 30
+   samples the carries into bits 5 and 6 have sigmas of 0.20 and 0.29 LSB,
+   and the largest gap is 1.63 %, the first fine step at coarse code 1
+   (fine_gap bench, 30 samples, tt, commit 46017dc).
 
 Top fine bit light as strings of four
    With bit 6 as four strings of four and bits 4 and 5 as strings of eight,
    the longer strings ran 0.6 to 1 % heavier, so the step into bit 6 shrank
    to 0.43 to 0.62 LSB (fine_gap deck run by hand, nominal, tt, ss_cold and
    ff_hot) and the f0 step from fine code 63 to 64 read 0.24 to 0.36 % (fine_step
-   bench, same corners, uncommitted). Bit 6 is now eight strings of eight, and
-   the carries into bits 4 to 6 are 1.06 to 1.43 LSB.
+   bench, same corners, uncommitted). Bit 6 is now eight strings of eight, like
+   bits 3 to 5.
 
 Narrow strings for the low bits
    Strings of 3.6 um devices would cut bits 0 to 3 from 120 devices to 30, but
