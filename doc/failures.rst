@@ -140,6 +140,17 @@ Narrow strings for the low bits
    that is up to 1.5 LSB at the carry into bit 4, so the low bits keep
    full-width devices.
 
+Gate load of the fine strings on IU
+   Every fine bit that is on hangs its strings on the IU line, up to 27 pF at
+   fine code 127 against about 9 pF of coarse gates at code 26, and IU charges
+   them from the bias block's 5 uA. After PD falls, IS of both DACs at coarse
+   code 25 came within 5 % of its final value in 0.96 us at fine code 0 and in
+   2.74 us at fine code 127 (DAC and bias deck run by hand, tt, gear). The
+   start-up bench runs at fine code 0 and does not see this. No fix was
+   made: the strings of bits 0 to 2 carry nearly half of that gate area for
+   7 LSB, and the narrow strings that would shrink them miss their weight
+   (above).
+
 Every fine code simulated in the gap bench
    A gap deck that set all 14 code pins and solved 55 codes took 72 to 89 s a
    sample, because every op starts again from gmin stepping (about 1.2 s with
