@@ -77,6 +77,93 @@ Currents read through ideal sources drifted in transients
    The DAC bench now reads its currents at DC. The start-up bench, which reads
    currents through 0 V sources in a transient, uses gear integration.
 
+Fine DAC from a divided trunk
+   The first fine DAC split the current of a two-unit trunk on the coarse gate
+   line among 128 lvt devices (W = 2, L = 8), whose drains were steered either
+   to IS or to VDD, so that no fine device would ever turn off. With 64 of them
+   on IS the trunk's drain sat at 0.117 V, and the bit gave only 87 % of its
+   current at V(IS) = 0.15 V and moved 13 % from 0.2 to 1.2 V (DAC decks run by
+   hand, tt, ss_cold and ff_hot). To keep the trunk's drain low the dividers
+   must together be as wide as the trunk, and 128 of them are then each too
+   small to match. The fine bits are now strings of unit devices on the coarse
+   gate line, each under an lvt shield scaled to its current.
+
+Fine units on a gate line of their own
+   Units biased at a unit / 64 from a second reference diode would match well,
+   but that diode carries a unit at most, and the gates of the bits that are
+   on (17 to 35 pF) would take 8 us or more to charge after PD falls, against
+   READY at 12 us. This was estimated by hand and not simulated. The strings
+   keep every fine gate on the coarse gate line, which IU charges.
+
+Strings heavier than their weight
+   Strings of 16/1 devices carried 10 to 13 % more than p/s of a unit at every
+   bit and corner, and strings of 16/1.1 and 16/1.15 devices as much or more
+   (DAC decks run by hand, tt, ss_cold and ff_hot, V(IS) from 0.12 to 0.9 V).
+   The string device was narrowed to 14.4 um, and to 13.6 um once the wider
+   shields below added about 4 %. The fine LSB is now a unit / 64 within -1.5
+   to +0.8 % at the three corners (fine_gap deck run by hand, nominal).
+
+Carry of fine bit 5 short of margin
+   With bits 4 and 5 as strings of four devices (4 and 8 devices in all), the
+   step at the carry into bit 5 had a sigma of 0.41 fine LSB, and the largest
+   gap over 30 samples was 2.03 % at coarse code 1, where 2.4 LSB of room
+   leave 3.3 sigma (signoff sim of the fine_gap bench, 30 samples, tt, on that
+   first sizing, which was never committed). Strings of eight with 16, 32 and
+   64 devices for bits 4 to 6 did not help: the carries into bits 5 and 6
+   still had sigmas of 0.32 and 0.35 LSB, and the largest gap was 2.06 %
+   (same bench, commit b6c1a38). The spread came from the shields below.
+
+Shield mismatch in every fine bit
+   Each bit had one lvt shield sized like a unit's upper half (W/L = 16 p/s at
+   L = 1). The strings' top drain then sat at 0.09 V, where the strings are not
+   fully saturated, and 20 % more shield width moved bit 5 by 0.7 to 1.5 %
+   over the corners (strings run by hand, tt, ss_cold and ff_hot). Shields
+   twice as wide per ampere at L = 2 lift that drain to 0.13 V and move the
+   bit by 0.1 to 0.3 % for the same width. The nominal carries are now 0.96
+   to 1.01 LSB at the three corners (fine_gap deck run by hand). Over 30
+   samples the carries into bits 5 and 6 have sigmas of 0.20 and 0.29 LSB,
+   and the largest gap is 1.63 %, the first fine step at coarse code 1
+   (fine_gap bench, 30 samples, tt, commit 46017dc).
+
+Top fine bit light as strings of four
+   With bit 6 as four strings of four and bits 4 and 5 as strings of eight,
+   the longer strings ran 0.6 to 1 % heavier, so the step into bit 6 shrank
+   to 0.43 to 0.62 LSB (fine_gap deck run by hand, nominal, tt, ss_cold and
+   ff_hot) and the f0 step from fine code 63 to 64 read 0.24 to 0.36 % (fine_step
+   bench, same corners, uncommitted). Bit 6 is now eight strings of eight, like
+   bits 3 to 5.
+
+Narrow strings for the low bits
+   Strings of 3.6 um devices would cut bits 0 to 3 from 120 devices to 30, but
+   they carried 2 to 13 % less than their weight, by a different amount at
+   each corner (strings run by hand, tt, ss_cold and ff_hot). Over bits 0 to 3
+   that is up to 1.5 LSB at the carry into bit 4, so the low bits keep
+   full-width devices.
+
+Gate load of the fine strings on IU
+   Every fine bit that is on hangs its strings on the IU line, up to 27 pF at
+   fine code 127 against about 9 pF of coarse gates at code 26, and IU charges
+   them from the bias block's 5 uA. After PD falls, IS of both DACs at coarse
+   code 25 came within 5 % of its final value in 0.96 us at fine code 0 and in
+   2.74 us at fine code 127 (DAC and bias deck run by hand, tt, gear). The
+   start-up bench runs at fine code 0 and does not see this. No fix was
+   made: the strings of bits 0 to 2 carry nearly half of that gate area for
+   7 LSB, and the narrow strings that would shrink them miss their weight
+   (above).
+
+Every fine code simulated in the gap bench
+   A gap deck that set all 14 code pins and solved 55 codes took 72 to 89 s a
+   sample, because every op starts again from gmin stepping (about 1.2 s with
+   both DACs). The bench now solves each fine bit alone over coarse code 1,
+   every coarse code at fine code 0 and five full codes, at one tail voltage,
+   in 21 ops and 14 s. The post sums the bits into every fine code and checks
+   the sum against the full codes (within 0.001 % in every sample).
+
+Loop values lost at every op
+   Loop counters made with let lived in the plot of the op before and were
+   gone once the next op opened a new plot. The gap bench keeps them in shell
+   variables.
+
 Bias
 ----
 
