@@ -89,6 +89,13 @@ Pins
    * - D2_0 to D2_6
      - digital inputs
      - IS2 code, binary, D2_0 is the LSB.
+   * - F1_0 to F1_6
+     - digital inputs
+     - IS1 fine code, binary, F1_0 is the LSB. It adds f / 64 of a unit to
+       the D1 code, so IS1 = (c + f / 64) IREF / 7, and spans two units.
+   * - F2_0 to F2_6
+     - digital inputs
+     - IS2 fine code, as F1.
    * - READY
      - digital output
      - High once the filter has settled after PD falls.

@@ -2,7 +2,7 @@
 
 kulbiquad is a current-mode bandpass filter macro for the bioimpedance receive channel of a wearable chip, on SKY130 (sky130A, 1.8 V devices). It takes the electrode sense current, filters it with a centre frequency tunable from 250 kHz to 1 MHz at Q = 1, and hands a current to the next stage's diode-connected input. It powers down between measurements and wakes to a defined ready point.
 
-The filter is the three-input, single-output universal biquad of two current conveyor transconductance amplifiers (CCTAs) and two grounded capacitors (Tomar et al. 2013, section 2). Two 7-bit current DACs set the transconductor tails IS1 and IS2, and a splitter routes the input to the BP, LP or BR node. Every analog block is a transistor netlist on the kit's devices, and the wake-up sequencer is synthesisable SystemVerilog mapped to the kit's standard cells.
+The filter is the three-input, single-output universal biquad of two current conveyor transconductance amplifiers (CCTAs) and two grounded capacitors (Tomar et al. 2013, section 2). Two 7-bit current DACs set the transconductor tails IS1 and IS2, each with a 7-bit fine DAC that adds steps of a unit / 64 over two units, and a splitter routes the input to the BP, LP or BR node. The fine codes keep the f0 step below 1 % near 250 kHz, where one coarse step moves f0 by 35 to 80 %, for the f0 calibration that comes later. Every analog block is a transistor netlist on the kit's devices, and the wake-up sequencer is synthesisable SystemVerilog mapped to the kit's standard cells.
 
 ## Block diagram
 
@@ -14,7 +14,7 @@ The filter is the three-input, single-output universal biquad of two current con
                                                  +-> ZP1 --> node B (C2)
                                       node A <-- ON1              ZN2' --> OUT --> next stage
  IREF --> bias --> IB1..IB3, IU1, IU2, VCM (Y of both CCTAs), CM (electrode return)
- D1[6:0] --> idac1 --> IS1 (ccta1 tail)      D2[6:0] --> idac2 --> IS2 (ccta2 tail)
+ D1[6:0] F1[6:0] --> idac1 --> IS1 (ccta1 tail)      D2[6:0] F2[6:0] --> idac2 --> IS2 (ccta2 tail)
  CLK, PD --> seq --> PDA (power-down of every block), CLAMP (A and B held at VCM), READY
 ```
 
@@ -104,6 +104,8 @@ The targets need ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenROAD wi
 | EN1, EN2, EN3 | input | splitter selection: BP 010, LP 001, BR 101 (HP 100 and AP 111 also work) |
 | D1_0 to D1_6 | input | IS1 code, binary, 1 to 127; one unit is IREF / 7 |
 | D2_0 to D2_6 | input | IS2 code, binary, 1 to 127 |
+| F1_0 to F1_6 | input | IS1 fine code, binary, 0 to 127, added to the D1 code in steps of a unit / 64, so it spans two units |
+| F2_0 to F2_6 | input | IS2 fine code, as F1 |
 | READY | output | rises 12 us after PD falls, once the filter has settled |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
