@@ -40,7 +40,7 @@ def read_params(folder):
             if len(fields) != 2:
                 raise MapError(f"{folder}/model_params.txt: unparsed line '{line.strip()}'")
             values[fields[0]] = fields[1]
-    for key in ("op.vcm", "op.vout", "op.is1", "transistor.f0_khz"):
+    for key in ("op.vcm", "op.vout", "op.is1", "op.ib2", "op.ib3", "transistor.f0_khz"):
         if key not in values:
             raise MapError(f"{folder}/model_params.txt: no {key}")
     return values
@@ -54,8 +54,8 @@ def deck(folder, params, body, header=None):
 .param vcm={params['op.vcm']} vout={params['op.vout']} ist1=1u ist2=1u amp=0 freq=1meg
 VDD vdd 0 {{vdd}}
 VVCM vcm 0 {{vcm}}
-IIB2 vdd ib2 5u
-IIB3 vdd ib3 5u
+IIB2 vdd ib2 {params['op.ib2']}
+IIB3 vdd ib3 {params['op.ib3']}
 VEN3 en3 0 0
 VPDA pda 0 0
 VCLAMP clamp 0 0

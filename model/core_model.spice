@@ -28,8 +28,9 @@ XC2G CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 ; unit 7 of 8
 XC2H CB VSS sky130_fd_pr__cap_mim_m3_1 W=24.75 L=24.75 ; unit 8 of 8
 
 * EXTRA NODE ADMITTANCES
-* Measured at f0 on the extracted core as transistor minus model: OTA gates,
-* Z drains, clamps and wiring. Either sign can come out of the fit.
+* Wiring, clamps and couplings of A and B that no CCTA pin carries. They are
+* the admittances of A and B at f0 on the extracted core, with every terminal
+* held and the loops open, less the cards' pin admittances and the capacitor.
 CXA CA VSS {cxa}
 GXA CA VCM CA VCM {gxa}
 CXB CB VSS {cxb}
@@ -39,7 +40,7 @@ CXBA CB CA {cxba}
 * PINS WITH NO MODEL
 * The bias inputs see a diode-like load and the sense and control pins a leak,
 * so every pin of the drawn core has a DC path.
-RIB2 IB2 VSS 150k ; DC path for the bias current, which the model does not use
+RIB2 IB2 VSS 150k ; DC path for the bias current, which the model takes in its cards
 RIB3 IB3 VSS 150k ; as RIB2
 RXS1 XS1 VSS 1G ; leak only, no load on the sense pin
 RXS2 XS2 VSS 1G ; as RXS1
