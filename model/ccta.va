@@ -51,9 +51,10 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     parameter real go_d = 0;
     parameter real co = 0 from [0:inf);
     parameter real cf = 0 from [0:inf);             // ZP to ON, the input device's gate-drain (F)
-    parameter real tp_a = 0;                        // mirror pole tp = tp_a/IS + tp_b/sqrt(IS) + tp_c (s)
+    parameter real tp_a = 0;                        // mirror pole tp = tp_a/IS + tp_b/sqrt(IS) + tp_c + tp_d*IS (s)
     parameter real tp_b = 0;
     parameter real tp_c = 0;
+    parameter real tp_d = 0;
     parameter real h2_a = 0;                        // h2 = h2_a/sqrt(IS) + h2_b + h2_c*sqrt(IS) + h2_d*IS (1/V)
     parameter real h2_b = 0;
     parameter real h2_c = 0;
@@ -129,7 +130,7 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
         // Output conductance of the mirror and pair, and the mirror pole, both
         // follow the current in each half. Both are held just above zero.
         go = smooth_max(go_a * tail + go_b * sqrt(tail) + go_c + go_d * tail * tail, 1e-10);
-        tp = smooth_max(tp_a / tail + tp_b / sqrt(tail) + tp_c, 1e-12);
+        tp = smooth_max(tp_a / tail + tp_b / sqrt(tail) + tp_c + tp_d * tail, 1e-12);
         I(ota_lag, vss) <+ V(ota_lag, vss) - lag_scale * ota + tp * ddt(V(ota_lag, vss));
         I(on, vss) <+ -V(ota_lag, vss) / lag_scale + go * V(on, y) + co * ddt(V(on, vss));
         I(zp, on) <+ cf * ddt(V(zp, on));

@@ -443,15 +443,15 @@ def fit_output(tails, transfers, admittances, feedthroughs, frequencies, f0_op, 
     chosen = np.ones(len(tails), dtype=bool)
     go_terms, _, go_error = relative_fit(
         np.column_stack([tails, np.sqrt(tails), np.ones_like(tails), tails * tails]), conductance, chosen)
-    tp_terms, _, tp_error = relative_fit(np.column_stack([1 / tails, 1 / np.sqrt(tails), np.ones_like(tails)]),
-                                         poles, chosen)
+    tp_terms, _, tp_error = relative_fit(
+        np.column_stack([1 / tails, 1 / np.sqrt(tails), np.ones_like(tails), tails]), poles, chosen)
 
     def at_op(values):
         return float(np.interp(math.log(tail_op), np.log(tails), values))
 
     cf = at_op(feedthrough)
     values = {"go_a": go_terms[0], "go_b": go_terms[1], "go_c": go_terms[2], "go_d": go_terms[3],
-              "tp_a": tp_terms[0], "tp_b": tp_terms[1], "tp_c": tp_terms[2],
+              "tp_a": tp_terms[0], "tp_b": tp_terms[1], "tp_c": tp_terms[2], "tp_d": tp_terms[3],
               "cf": cf, "co": at_op(capacitance) - cf}
     return values, go_error, tp_error, {"tail": tails, "go": conductance, "tp": poles}
 
@@ -557,7 +557,7 @@ def characterise(folder, op, f0):
 CARD_KEYS = ["rx", "lx", "vox", "ib", "alpha_zp", "alpha_zn", "alpha_zn2", "gzp", "gzn", "gzn2",
              "czp", "czn", "czn2", "ezp", "ezn", "ezn2", "gm_a", "gm_b", "gm_r", "gm_c", "h2_a", "h2_b", "h2_c",
              "h2_d", "kvl_a", "kvl_b", "kvl_c", "io_a", "io_b", "io_c", "io_d", "go_a", "go_b", "go_c", "go_d", "co", "cf",
-             "tp_a", "tp_b", "tp_c", "vis_0", "vis_n", "vis_s", "vis_r", "tz", "tzp"]
+             "tp_a", "tp_b", "tp_c", "tp_d", "vis_0", "vis_n", "vis_s", "vis_r", "tz", "tzp"]
 NON_NEGATIVE = ["tz", "tzp", "lx", "gzp", "gzn", "gzn2", "czp", "czn", "czn2", "co", "cf"]
 
 

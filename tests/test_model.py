@@ -212,7 +212,7 @@ def test_output_fit_recovers_go_and_the_pole():
     tails = np.geomspace(0.6e-6, 100e-6, 12)
     gm = 1 / (0.067 / tails + 13.5e3)
     go = 0.008 * tails + 3e-4 * np.sqrt(tails) + 1e-8 + 200 * tails ** 2
-    tp = 2e-14 / tails + 5e-12 / np.sqrt(tails) + 2e-10
+    tp = 2e-14 / tails + 5e-12 / np.sqrt(tails) + 2e-10 + 5e-6 * tails
     frequencies = np.geomspace(1e3, 10e6, 41)
     values, go_error, tp_error, points = characterise.fit_output(
         tails, *output_runs(tails, go, tp, gm, frequencies), frequencies, 1e6, 18.7e-6)
@@ -220,6 +220,7 @@ def test_output_fit_recovers_go_and_the_pole():
     assert values["go_a"] == pytest.approx(0.008, rel=1e-6)
     assert values["go_d"] == pytest.approx(200, rel=1e-6)
     assert values["tp_b"] == pytest.approx(5e-12, rel=1e-5)
+    assert values["tp_d"] == pytest.approx(5e-6, rel=1e-4)
     assert values["co"] == pytest.approx(0.2e-12, rel=1e-6)
     assert values["cf"] == pytest.approx(30e-15, rel=1e-6)
     assert go_error < 1e-9 and tp_error < 1e-6
