@@ -335,6 +335,50 @@ Permitted peak clamped without a word
    the amplitude, and the amplitudes start at 0.05 uA, which gives 0.21 uA at
    code 1, tt.
 
+Output conductance and pole held at the code 26 tail
+   go, tp, the linear range and the offset were taken at the code 26 tail and
+   held for every code, so the model read Q 0.82 against 0.974 at code 1 and
+   1.021 against 0.936 at code 127 (the model bench's decks run at those
+   codes, tt, commit 14251b2). go is 0.17 uS at 0.6 uA and 3.9 uS at 100 uA,
+   and tp 35 ns and 0.34 ns. Each is now a function of IS fitted over codes 1
+   to 127.
+
+Extra node admittances as a residual
+   The extra admittances of A and B were the transistor filter's node
+   admittances less the model's, so they took up whatever the model missed.
+   Measured with the loops open, A showed 0.34 pF more on the model than on
+   the transistors (model bench, tt), and the model's f0 read 1.9 % low at
+   code 26 and 4.1 % low at code 127. The cause was ccta2's ZP copy, which
+   runs through the PMOS inversion mirror and lags the ZN copies by 5.2 ns,
+   while the model gave every copy the lag of ZN. The ZP copy now has a pole
+   of its own, and the f0 error is 0.25 % at code 26 and 1.7 % at code 127.
+
+OTA pole with the gate-drain feedthrough
+   The OTA's transfer was taken with its output held, so the ZP to ON
+   capacitance (61 fF in ccta1) read as 1.5 ns more lag at the 1 MHz code,
+   and the same capacitance was also in the B to A coupling of the node
+   admittances. The model read Q 2.8 % high at code 26 (model bench, tt). The
+   feedthrough is now measured from the output side, taken out of the
+   transfer and carried as a capacitance of its own.
+
+Linear range from a tanh fit
+   kvl was first fitted per tail as the tanh whose output matches that of
+   the transistors at +-0.4 V. Above about 30 uA the transistors' odd output
+   at 0.4 V is larger than Gm times 0.4 V, so no tanh fits, and the fit of
+   kvl over the tail was out by 99 % (model bench, tt). kvl is now the odd
+   output at 0.4 V over IS, which is the saturated output where 0.4 V steers
+   the whole tail.
+
+Output conductance in three terms
+   go = a IS + b sqrt(IS) + c left 16 % of error over codes 1 to 127, because
+   go rises faster at the top tails, where the half tails leave saturation
+   (model bench, tt). A term in IS squared brings it to 3 %.
+
+Vector named pi
+   A vector named ``pi`` in the characterisation deck clashed with ngspice's
+   constant, and ``wrdata`` stopped with "Option 'singlescale' not possible"
+   (model bench, tt). The vector was renamed.
+
 Open misses
 -----------
 

@@ -13,7 +13,9 @@ splitter, bias and DACs stay transistors.
 
 Every parameter is taken from the extracted core at the corner being run, by
 the command bench ``model`` (``model/characterise.py``). Nothing is carried
-over from one corner to another.
+over from one corner to another, and nothing is tuned to make the model
+filter agree with the transistor filter: the comparison at the end of the
+bench is a check.
 
 Equations
 ---------
@@ -28,8 +30,10 @@ the X loop's falling gain seen from the port, taken at f0:
 Z copies. The sense device carries the class-A bias ``ib`` plus I_X and
 cannot go below zero, so every copy follows I_X down to ``-ib`` only. A smooth
 maximum with a knee of 0.1 ``ib`` makes the limit, and its slope at rest is
-scaled back to one. One pole ``tz`` stands for the X-to-Z transfer, then each
-copy k has its own gain, DC error, conductance and capacitance:
+scaled back to one. One pole ``tz`` stands for the X-to-Z transfer, and the ZP
+copy, which runs through a PMOS inversion mirror in ccta2, has a further pole
+``tzp``. Each copy k then has its own gain, DC error, conductance and
+capacitance:
 
 .. math::
 
@@ -38,19 +42,54 @@ copy k has its own gain, DC error, conductance and capacitance:
 
 .. math::
 
-   (1 + s\,t_Z)\,I'_C = I_C, \qquad
+   (1 + s\,t_Z)\,I'_C = I_C, \qquad (1 + s\,t_{ZP})\,I''_C = I'_C
+
+.. math::
+
    I_{Zk} = \alpha_k I'_C + E_k - g_{Zk}(V_{Zk} - V_Y) - C_{Zk}\frac{dV_{Zk}}{dt}
 
-Transconductor. The tail current I_S comes from the IS pin, which the DAC
-pulls down from ``vtail`` through ``rtail``. Gm is a smooth function of I_S
-with a weak-inversion, a square-law, a degeneration and a high-current term.
-The output saturates at ``kvl`` I_S through a tanh, and one pole ``tp`` stands
-for the mirror:
+with I''_C in place of I'_C for ZP.
+
+Tail. The IS pin is the common source of the two half tails, whose gates sit
+at Y, so its voltage is a gate-source voltage below Y that runs from weak
+inversion to the square law. The DAC sets the current, so the pin is written
+as a voltage source from VDD whose value follows its own current I_S:
+
+.. math::
+
+   V_{IS} = V_{IS0} - n U_T \ln\frac{I_S}{1\,\mu A} - k_S \sqrt{I_S} - r_S I_S
+
+Transconductor. Gm is a smooth function of I_S with a weak-inversion, a
+square-law, a degeneration and a high-current term. The output saturates
+through a tanh whose linear range V_L is ``kvl`` I_S / G_m, and ``kvl`` is the
+output at 0.4 V of input over I_S, so it is the saturated output over I_S
+where 0.4 V steers the whole tail (below about 20 uA) and falls above. The
+input offset is the output imbalance at zero input over Gm:
 
 .. math::
 
    \frac{1}{G_m} = \frac{a}{I_S} + \frac{b}{\sqrt{I_S}} + R + c\sqrt{I_S}, \qquad
+   k_{VL} = k_a + k_b\sqrt{I_S} + k_c I_S, \qquad
    V_L = \frac{k_{VL} I_S}{G_m}
+
+.. math::
+
+   V_{OS} = \frac{i_a + i_b\sqrt{I_S} + i_c I_S + i_d I_S^2}{G_m}
+
+The output conductance and the mirror pole follow the current in each half:
+g_O grows with I_S and more steeply at the top codes, where the half tails
+leave saturation, and t_P is a capacitance over the mirror's
+transconductance, from weak inversion to the square law:
+
+.. math::
+
+   g_O = g_a I_S + g_b \sqrt{I_S} + g_c + g_d I_S^2, \qquad
+   t_P = \frac{t_a}{I_S} + \frac{t_b}{\sqrt{I_S}} + t_c + t_d I_S
+
+Both are held just above zero by a smooth maximum. The soft maximum on 1/Gm
+keeps it positive where the fitted square-root term turns the sum negative,
+far past the top code. It tends to zero as the sum falls, so it is no floor,
+and it is within 0.1 % of the sum above 1.6 kOhm.
 
 The half tails leave saturation at high I_S, and the one whose drain falls
 then carries less than half the tail, so the OTA gains a second-order term
@@ -67,66 +106,122 @@ transfer monotonic where the fit of h_2 is extrapolated:
 .. math::
 
    (1 + s\,t_P)\,I_O = G_m V_L \left(t + k\,t^2 (1 - t^2)^2\right), \qquad
-   I_{ON} = I_O - g_O(V_{ON} - V_Y) - C_O\frac{dV_{ON}}{dt}
+   I_{ON} = I_O - g_O(V_{ON} - V_Y) - C_O\frac{dV_{ON}}{dt} - C_F\frac{d(V_{ON} - V_{ZP})}{dt}
 
 For small inputs this is G_m v_d + G_m h_2 v_d^2, with v_d = V_Y - V_ZP - V_OS.
+C_F is the input device's gate-drain capacitance from ZP to ON.
 
 ccta1's conveyor runs only with EN3 set, as in the circuit. The model has no
-power-down and ignores PDA and CLAMP.
+power-down and ignores PDA and CLAMP. The bias current into IB2 and IB3 is
+not modelled, because the conveyors' bias is in ``ib`` and the copies, but it
+is measured in the transistor filter and fed to every characterisation deck.
 
 Characterisation
 ----------------
 
 The bench first runs the transistor filter exactly as the ac bench does (code
-26 on both DACs, BP mode) and keeps its f0 and operating point. Then it drives
-the pins of the extracted core with ideal sources at that operating point,
-both CCTAs open-loop, in one deck:
+26 on both DACs, BP mode) and keeps its f0 and operating point, with the bias
+currents into IB2 and IB3 read through the core's probes. Then it drives the
+pins of the extracted core with ideal sources at that operating point, both
+CCTAs open-loop, in one deck. The tail sweeps step I_S evenly in log from 0.5
+to 250 uA, and every fit is made over 0.6 to 100 uA (codes 1 to 127 with
+margin):
 
-- Gm against I_S from one DC sweep of each tail, stepped evenly in log I_S
-  from 0.5 to 250 uA at +2 mV and -2 mV of input. The four Gm terms are fitted
-  for relative error from 0.6 to 100 uA (codes 1 to 127).
-- h_2 against I_S from a second tail sweep at -20, 0 and +20 mV of input,
-  as the second difference over the first. The four terms are fitted for
-  absolute error from 0.6 to 100 uA, because h_2 changes sign near code 15.
-  The 20 mV step keeps the second difference well above the solver's
-  tolerance. The tail takes 17 points here instead of 81, because every DC
-  point of the deck needs gmin stepping at ff_hot. The two sweeps then take
-  38 s at ff_hot and 14 s at ss_cold.
-- ``kvl`` and ``vos`` from a DC sweep of the input over +-0.4 V at the code 26
-  tail.
+- Gm from a sweep at +2 mV and -2 mV of input (41 tails), with the four
+  terms fitted for relative error. The same sweep gives the output at zero
+  input, which gives the offset terms (fitted for error in input voltage),
+  and the IS pin voltage, whose four terms are fitted for error in volts.
+- h_2 from a sweep at -20, 0 and +20 mV (17 tails), as the second difference
+  over the first, fitted for absolute error because h_2 changes sign near
+  code 15.
+- ``kvl`` from a sweep at -0.4 and +0.4 V (17 tails), from the odd part of
+  the output, fitted for relative error.
+- g_O, C_O, C_F and t_P from two AC runs at each of 12 tails from 0.6 to
+  100 uA: one driving ZP with ON held, one driving ON with ZP held. g_O is the
+  ON conductance at 1 kHz, and C_F the current into ZP for the ON drive. The
+  ZP drive gives the transfer, from which the feedthrough through C_F is
+  taken out. t_P is the lag of what is left, read at the f0 of the equal-code
+  filter for that tail (the f0 of code 26 scaled by Gm). g_O and t_P are
+  fitted for relative error. C_O and C_F are taken at the code 26 tail.
 - rX, V_OX, the copy gains, the copy DC errors and ``ib`` from a DC sweep of
   I_X from -16 to +12 uA with every Z pin held at its operating voltage
   (ccta1 with EN3 set).
-- Conductances at 1 kHz and capacitances at f0 from an AC run on each Z and O
-  pin. L_X from the X impedance at f0.
-- ``tp`` from the phase of each OTA's transfer at f0, and ``tz`` from the
-  phase of the copy that closes each loop (ZN of ccta2, ZP of ccta1) against
-  I_X.
+- Z conductances at 1 kHz and capacitances at f0 from an AC run on each Z
+  pin. C_F is taken off the ZP capacitance, which was measured with ON held.
+  L_X from the X impedance at f0.
+- ``tz`` from the phase of the copy that closes each loop (ZN of ccta2, ZP
+  of ccta1) against I_X, and ``tzp`` of ccta2 from the phase of its ZP copy
+  less ``tz``.
 
-The admittance of nodes A and B at f0 is then taken twice, once on the
-extracted core and once on the model without extra admittances, with A and B
-held by voltage sources and every other pin wired as in ``kulbiquad_core``.
-The difference is put into the model as a capacitance and a conductance on A
-and on B, and a capacitance from B to A (``cxa``, ``gxa``, ``cxb``, ``gxb``,
-``cxba``).
+Extra node admittances
+~~~~~~~~~~~~~~~~~~~~~~
 
-The bench writes the fitted model cards to ``model_params.spice`` and every
-figure to ``model_params.txt`` in its run folder, then runs the model filter
-in the ac bench's deck and prints its f0 (``f0_model_khz``), the f0 error
-against the transistors (``f0_err_pct``), its Q (``q_model``) and the Q shift
-(``qshift_pct``). A failed simulation, an unparsed file or a missing value
-stops it with a non-zero exit. The Q shift is a stretch figure, so a failure
-there is logged and leaves only that figure out.
+A and B also carry the wiring and couplings of the extracted core that no
+CCTA pin holds. Their admittances at f0 are measured on the extracted core
+with A and B held by voltage sources, driven one at a time. Every other pin is
+held at its operating voltage as in the filter, except that ON2 is held apart
+from X2, so the damping loop through ccta2's conveyor is open and neither node
+sees a transconductance of its own. The current into B for a drive at A is
+then coupling alone. A second source drives one capacitor of eight MIM units,
+as in the model core. From these:
+
+- ``cxba``, the capacitance from B to A, is the coupling less ccta1's C_F,
+  which the card carries.
+- ``cxa`` and ``gxa`` are A's admittance less ccta1's ON pin (g_O at the
+  operating tail, C_O and C_F), ccta2's ZP pin, the capacitor and ``cxba``.
+- ``cxb`` and ``gxb`` likewise for B, less ccta1's ZP pin and ccta2's ZN pin.
+
+Nothing of the filter's loops enters these figures, so a tracking error of
+the model shows in its f0 and Q rows and is not taken up here.
+
+Bench figures
+~~~~~~~~~~~~~
+
+The bench writes the model cards to ``model_params.spice`` and every fitted
+value, fit error and measured point to ``model_params.txt`` in its run folder.
+It runs the transistor filter at codes 1, 2 and 127 (both DACs alike) and the
+model filter at codes 1, 2, 26 and 127 in the ac bench's deck, with the
+sweep from 10 kHz to 10 MHz. A failed simulation, an unparsed file or a
+missing value stops it with a non-zero exit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``f0_model_khz``
+     - model f0 at code 26
+     - ``model_f0_own``, 950 to 1050 kHz at tt
+   * - ``f0_err_pct``
+     - magnitude of the model's f0 error at code 26
+     - ``model_f0``, at most 5 %
+   * - ``q_model``, ``q_err_pct``
+     - model Q at code 26 and the magnitude of its error
+     - none
+   * - ``f0_err_cN_pct``, ``q_err_cN_pct``
+     - magnitude of the model's f0 and Q error at code N (1, 2, 127)
+     - ``model_f0_codeN``, ``model_q_codeN``, at most 5 %
+   * - ``qshift_pct``
+     - f0 shift from Q = 1 to Q = 2, or to ``qshift_q_reached``
+     - ``model_qshift``, at most 3 %, stretch
+   * - ``qshift_q_reached``
+     - the Q that the shift is taken to
+     - none
+
+In the runs below the bench took 2.0 minutes at tt, 1.8 at ss_cold and 3.6
+at ff_hot, where every DC point needs gmin stepping, with two ngspice
+processes on a machine shared with other work.
 
 Parameters per corner
 ---------------------
 
 From ``signoff sim signoff/kulbiquad.toml model --corner CORNER`` at tt,
-ss_cold and ff_hot, 2026-12-24, on the extracted core. The h_2 rows, the
-comparison and the Q shift below come from the runs after the even-order term
-was added, the rest from the runs before it, whose sweeps did not change. The
+ss_cold and ff_hot, commit 6dad59e, 2026-12-25, on the extracted core. The
 OTAs and the copies of both CCTAs are drawn alike and the extraction holds no
-resistance, so their DC fits agree to every printed digit.
+resistance, so their DC fits agree to every printed digit, and the table gives
+ccta1's where one figure stands for both. The fit errors are the largest over
+codes 1 to 127.
 
 .. list-table::
    :header-rows: 1
@@ -136,93 +231,110 @@ resistance, so their DC fits agree to every printed digit.
      - ss_cold
      - ff_hot
    * - rX of ccta1, ccta2 (Ohm)
-     - 293, 235
-     - 195, 189
-     - 459, 356
+     - 282, 228
+     - 192, 188
+     - 437, 341
    * - L_X of ccta1, ccta2 (uH)
-     - 78, 77
-     - 62, 68
-     - 96, 94
+     - 76, 75
+     - 61, 68
+     - 92, 91
    * - class-A bias ``ib`` (uA)
-     - 8.16
-     - 7.89
-     - 8.40
+     - 8.26
+     - 7.92
+     - 8.56
+   * - bias current into IB2 and IB3 (uA)
+     - 5.057, 5.057
+     - 5.020, 5.020
+     - 5.093, 5.093
    * - copy gains of ccta2 (ZP, ZN, ZN2)
      - 1.001, -1.000, -1.000
      - 0.999, -1.000, -1.000
      - 1.001, -1.000, -1.000
-   * - copy DC errors of ccta2 (ZP, ZN, ZN2, nA)
-     - 23, 44, 47
-     - 45, 49, 52
-     - 29, 40, 43
    * - copy conductances of ccta2 (ZP, ZN, ZN2, nS)
-     - 26, 15, 16
+     - 27, 16, 16
      - 34, 21, 20
-     - 23, 13, 15
+     - 23, 14, 16
+   * - ``tz`` of ccta1, ccta2, ``tzp`` of ccta2 (ns)
+     - 4.8, 0.09, 5.2
+     - 4.2, 0.07, 4.6
+     - 5.9, 0.13, 6.3
    * - Gm terms a (V), b (V/A^0.5), R (kOhm), c (kOhm/A^0.5)
-     - 0.0668, 0.871, 13.5, -312
-     - 0.0573, 0.872, 14.6, -348
-     - 0.0788, 1.32, 12.2, -261
+     - 0.0669, 0.731, 13.6, -316
+     - 0.0573, 0.801, 14.6, -350
+     - 0.0789, 1.159, 12.3, -266
    * - Gm fit error, codes 1 to 127
-     - 0.44 %
-     - 0.29 %
-     - 0.46 %
-   * - Gm error of the fitted form at 250 uA
-     - 24 %
-     - 74 %
-     - 2.1 %
-   * - h_2 terms h_a (A^0.5/V), h_b (1/V), h_c (1/(V A^0.5)), h_d (1/(V A))
-     - -1.05e-3, 0.520, -102, 1.10e4
-     - -4.74e-4, 0.411, -113, 1.38e4
-     - -1.27e-3, 0.348, -30.2, 4.39e3
+     - 0.38 %
+     - 0.26 %
+     - 0.39 %
+   * - IS pin terms V_IS0 (V), nU_T (mV), k_S (V/A^0.5), r_S (Ohm)
+     - 0.362, 32.5, 3.57, 174
+     - 0.317, 28.5, 4.09, 123
+     - 0.414, 38.1, 2.99, 218
+   * - IS pin fit error (mV)
+     - 0.16
+     - 0.21
+     - 0.16
+   * - offset fit error (mV)
+     - 0.40
+     - 0.51
+     - 0.30
+   * - ``kvl`` terms k_a, k_b (1/A^0.5), k_c (1/A)
+     - 0.999, 21.2, -6886
+     - 0.985, 23.8, -6954
+     - 1.012, 18.7, -6974
+   * - ``kvl`` fit error
+     - 3.8 %
+     - 4.1 %
+     - 3.5 %
+   * - g_O at 0.6, 15.6 and 100 uA (uS)
+     - 0.17, 1.32, 3.95
+     - 0.18, 1.29, 4.30
+     - 0.18, 1.40, 3.93
+   * - g_O fit error
+     - 3.2 %
+     - 2.3 %
+     - 4.1 %
+   * - t_P of ccta1 at 0.6, 15.6 and 100 uA (ns)
+     - 34.8, 3.39, 0.34
+     - 32.5, 2.74, 0.29
+     - 37.1, 4.08, 0.64
+   * - t_P fit error, ccta1, ccta2
+     - 3.1 %, 3.0 %
+     - 6.8 %, 6.7 %
+     - 2.9 %, 2.8 %
+   * - C_O, C_F of ccta1 (fF)
+     - 136, 61
+     - 145, 59
+     - 124, 64
    * - h_2 fit error, codes 1 to 127 (1/V)
      - 0.025
      - 0.012
      - 0.050
-   * - h_2 at 100 uA, extracted core (1/V)
-     - 0.51
-     - 0.52
-     - 0.43
-   * - ``kvl``, V_OS (mV)
-     - 0.989, -1.6
-     - 0.989, 3.8
-     - 0.987, -7.2
-   * - g_O (uS), C_O of ccta1 (fF)
-     - 1.42, 196
-     - 1.39, 204
-     - 1.51, 187
-   * - ``tp`` of ccta1, ccta2 (ns)
-     - 3.9, 4.0
-     - 3.3, 3.4
-     - 4.5, 4.7
-   * - ``tz`` of ccta1, ccta2 (ns)
-     - 4.8, 0.09
-     - 4.2, 0.07
-     - 6.0, 0.14
    * - ``cxa`` (fF), ``gxa`` (nS)
-     - -209, 118
-     - -158, 136
-     - -297, 70
+     - 149, 19.7
+     - 150, 14.4
+     - 148, 30.9
    * - ``cxb`` (fF), ``gxb`` (nS)
-     - 149, -7.0
-     - 151, -3.8
-     - 148, -10
+     - 180, -7.2
+     - 181, -4.0
+     - 179, -10.5
    * - ``cxba`` (fF)
-     - 67
-     - 66
-     - 68
+     - 36
+     - 36
+     - 36
 
-``cxb`` and ``cxba`` are the OTA gates, drains, clamps and wiring that the
-design review expected (about 0.2 pF on B and 50 fF from B to A). ``cxa`` comes
-out negative, because node A also carries the damping loop through ccta2's X
-port, and what is left of that loop's phase lag at f0 reads as a negative
-capacitance. It is kept as measured.
+``cxa``, ``cxb`` and ``cxba`` are the wiring, clamps and couplings of the
+extracted core that the design review expected (about 0.2 pF on B and 50 fF
+from B to A). They are now positive, where the residual of the transistor and
+model filters had given -209 fF on A. That residual had taken up ccta2's ZP
+copy lag (``tzp``), which the model then lacked (Design failures, Model).
 
 Comparison with the transistors
 -------------------------------
 
-At the 1 MHz code (26 on both DACs), model filter against the transistor
-filter in the same deck, from the three runs above:
+Model filter against the transistor filter in the ac bench's deck, both DACs
+on the same code, from the three runs above. The limit on every f0 and Q error
+is 5 % (``model_f0`` at code 26, the own rows at codes 1, 2 and 127).
 
 .. list-table::
    :header-rows: 1
@@ -231,48 +343,149 @@ filter in the same deck, from the three runs above:
      - tt
      - ss_cold
      - ff_hot
-   * - f0, transistors (kHz)
-     - 981.0
-     - 847.2
-     - 1144.8
-   * - f0, model (kHz)
-     - 977.8
-     - 845.0
-     - 1139.5
-   * - f0 error (limit 5 %)
-     - 0.33 %
-     - 0.26 %
-     - 0.46 %
-   * - f0, model without extra admittances (kHz)
-     - 981.2
-     - 849.6
-     - 1138.0
-   * - Q, transistors and model
-     - 0.985, 0.996
-     - 0.976, 0.985
-     - 0.991, 1.006
-   * - gain at f0, transistors and model (dB)
-     - +0.12, +0.13
-     - -0.15, -0.13
-     - +0.30, +0.31
+   * - f0 at code 1, transistors and model (kHz)
+     - 141.0, 141.5
+     - 139.4, 139.4
+     - 138.6, 141.5
+   * - f0 error at code 1
+     - 0.40 %
+     - 0.01 %
+     - 2.06 %
+   * - Q at code 1, transistors and model
+     - 0.974, 0.982
+     - 0.958, 0.953
+     - 0.956, 0.967
+   * - Q error at code 1
+     - 0.79 %
+     - 0.58 %
+     - 1.14 %
+   * - f0 at code 2, transistors and model (kHz)
+     - 254.1, 255.7
+     - 247.2, 248.4
+     - 257.4, 260.2
+   * - f0 error at code 2
+     - 0.61 %
+     - 0.49 %
+     - 1.07 %
+   * - Q at code 2, transistors and model
+     - 1.006, 1.007
+     - 0.988, 0.986
+     - 1.004, 1.006
+   * - Q error at code 2
+     - 0.16 %
+     - 0.22 %
+     - 0.23 %
+   * - f0 at code 26, transistors and model (kHz)
+     - 978.2, 975.7
+     - 845.0, 843.1
+     - 1141.0, 1137.3
+   * - f0 error at code 26
+     - 0.25 %
+     - 0.22 %
+     - 0.32 %
+   * - Q at code 26, transistors and model
+     - 0.985, 0.991
+     - 0.976, 0.980
+     - 0.990, 0.999
+   * - Q error at code 26
+     - 0.65 %
+     - 0.44 %
+     - 0.93 %
+   * - f0 at code 127, transistors and model (kHz)
+     - 1394.1, 1370.1
+     - 1182.1, 1150.4
+     - 1680.8, 1659.5
+   * - f0 error at code 127
+     - 1.73 %
+     - 2.68 %
+     - 1.27 %
+   * - Q at code 127, transistors and model
+     - 0.936, 0.950
+     - 0.934, 0.943
+     - 0.932, 0.956
+   * - Q error at code 127
+     - 1.56 %
+     - 0.87 %
+     - 2.57 %
 
-Before the OTA and copy poles were in the model, Q read 0.949 against 0.985 at
-tt, because the loop's excess phase was missing. The f0 error was 0.23 % then.
+Every row is met at every corner. The largest errors are at code 127, where
+the model's f0 reads 1.3 to 2.7 % low, and at code 1 at ff_hot (2.1 % high).
+
+A tracking error of the model now shows in these rows. With ccta2's ZP copy
+gain cut by 10 % in the tt model card (1.0005 to 0.9005) and the model filter
+run again on it at the four codes, in a scratch copy of the tt run folder, Q
+read 1.107, 1.094, 1.125 and 1.056 at codes 26, 1, 2 and 127, which is 12 to
+13 % above the transistors. The f0 moved by 0.4 % or less.
+
+Planted fault
+-------------
 
 The own row ``model_f0_own`` holds the model's f0 at tt to 950 to 1050 kHz,
 the band of ``main_f0``. The model is characterised on whatever core is
-drawn, so its f0 error stays small under a circuit slip, while its own f0
-moves with the core. The planted fault ``ccta2_degeneration_half`` draws
-ccta2's degeneration resistor at half length. With the patch applied to a
-copy of the project and ``make layout`` run, ``signoff sim
-signoff/kulbiquad.toml model --corner tt`` (2026-12-24) gave a transistor f0
-of 1235.0 kHz and a model f0 of 1228.1 kHz, so ``model_f0_own`` is missed
-while the f0 error stays at 0.55 %. The transistor Q in the same run is 0.79,
-below the lower limit of the ``q`` row (0.85), though the ac bench itself was
-not run on the fault.
+drawn, so its errors stay small under a circuit slip, while its own f0 moves
+with the core. The planted fault ``ccta2_degeneration_half`` draws ccta2's
+degeneration resistor at half length. It was applied to a copy of the project
+at commit 6dad59e (``patch -p1``, ``make build``), and ``signoff sim
+signoff/kulbiquad.toml model --corner tt`` (2026-12-25) gave a model f0 of
+1226.9 kHz against 1231.3 kHz on the transistors, so ``model_f0_own`` is
+missed while ``model_f0`` reads 0.36 %. The model's Q follows the transistors'
+too (0.803 against 0.792 at code 26), and every own row of the model's errors
+is met (the largest is Q at code 127, 3.2 %).
+
+Q shift at constant IS1 IS2
+---------------------------
+
+The bench runs the model filter in the ac bench's deck, with the DACs as
+transistors, on code pairs whose product is 144: (12, 12), (16, 9), (18, 8),
+(24, 6), (36, 4), (48, 3) and (72, 2). Q rises along them from about 1, and
+the f0 at Q = 2 is interpolated on log Q between the two pairs that straddle
+it. Where the last pair stays below Q = 2, the shift is taken at that pair and
+``qshift_q_reached`` is its Q. Nothing is run past the top code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Q and f0 at (12, 12)
+     - Q and f0 at (48, 3)
+     - Q and f0 at (72, 2)
+     - Q reached
+     - Q shift (stretch limit 3 %)
+   * - tt
+     - 1.007, 753.6 kHz
+     - 1.792, 622.8 kHz
+     - 2.120, 556.0 kHz
+     - 2
+     - 23.3 %
+   * - ss_cold
+     - 0.994, 672.3 kHz
+     - 1.643, 564.3 kHz
+     - 1.908, 507.1 kHz
+     - 1.91
+     - 24.6 %
+   * - ff_hot
+     - 1.014, 843.2 kHz
+     - 1.952, 687.7 kHz
+     - 2.334, 611.8 kHz
+     - 2
+     - 19.7 %
+
+The stretch row is missed by a factor of seven to eight. Q = 2 needs gm1 four
+times gm2, and the degenerated Gm grows far more slowly than I_S (about as
+1/(a/I_S + R)), so the codes must part by a factor of 16 to 36 instead of 4,
+and at a constant product the geometric mean of the two Gm falls, and f0 with
+it. Only a transconductor whose Gm is proportional to I_S over the whole
+range would hold f0 at a constant product. At ss_cold the codes reach only
+Q 1.91. The row is a stretch row, so it gates nothing and has no pending
+entry.
 
 Even order of the transconductor
 --------------------------------
+
+The figures of this section come from the model of commit 0798021, before
+g_O, t_P, ``kvl``, the offset and the IS pin followed the tail. The h_2 fits
+and their sweeps have not changed since, and the runs of this section were not
+repeated.
 
 The transistors' THD at code 127 rises 6 dB for each doubling of the input
 peak, so it is second order. We looked for its source with open-loop DC
@@ -381,54 +594,6 @@ model's OTA a third-order coefficient of -3.8/V^2 over the first, against
 -0.7/V^2 on the extracted core, and from the DC fits alone that is about
 -44 dB of HD3 at 5 uA against about -59 dB. The excess at 0.25 uA was not
 traced.
-
-Q shift at constant IS1 IS2
----------------------------
-
-No code pair reaches Q = 2 at constant IS1 IS2, so the bench runs the model
-core alone, as the code map does, with ideal tails and an ideal input current
-into node A. It searches the ratio IS1/IS2 with the product held at
-the code 26 value, by a secant on the log of the ratio, limited to 12 steps,
-once for Q = 1 and once for Q = 2, and prints the f0 shift between them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - IS1/IS2 at Q = 1
-     - f0 at Q = 1 (kHz)
-     - IS1/IS2 at Q = 2
-     - f0 at Q = 2 (kHz)
-     - Q shift (stretch limit 3 %)
-   * - tt
-     - 0.99
-     - 976.3
-     - 66.8
-     - 739.2
-     - 24.3 %
-   * - ss_cold
-     - 1.03
-     - 844.0
-     - 94.2
-     - 639.7
-     - 24.2 %
-   * - ff_hot
-     - 0.95
-     - 1137.4
-     - 45.3
-     - 867.0
-     - 23.8 %
-
-The stretch row is missed by a factor of eight. Q = 2 needs gm1 four times
-gm2, and the degenerated Gm grows far more slowly than I_S (about as
-1/(a/I_S + R)), so the ratio of the tails must be 45 to 94 instead of 4. At
-a constant product the geometric mean of the two Gm then falls, and f0 with
-it. Only a transconductor whose Gm is proportional to I_S over the whole
-range would hold f0 at a constant product. Note
-that the Q = 2 points put one tail at about 130 to 180 uA, past the top code, where
-the Gm form is extrapolated (errors in the table above), so these shifts are
-the model's and not a transistor figure. The row is a stretch row, so it
-gates nothing and has no pending entry.
 
 Code map
 --------

@@ -23,7 +23,7 @@ AMPLITUDES = [0.05e-6, 0.1e-6, 0.15e-6, 0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-
               7e-6, 8e-6, 10e-6, 13e-6, 16e-6, 20e-6, 30e-6, 50e-6]
 SETTLE_PERIODS = 12
 THD_PERIODS = 4
-MAX_PARALLEL = 3
+MAX_PARALLEL = 2
 CHECK_CODES = [1, CODE, 127]
 DATASHEET_AMPLITUDES = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 8e-6]
 
@@ -238,7 +238,7 @@ def main():
         return 0
     rows, checks = [], {}
     try:
-        for corner in CORNERS:
+        for corner in corners:
             corner_rows, checks[corner] = corner_map(base, corner)
             rows += corner_rows
     except (MapError, MeasError, OSError, KeyError) as error:
@@ -248,7 +248,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["corner", "code1", "code2", "f0_khz", "q", "gain_db", "peak_ua"])
         writer.writerows(rows)
-    for corner in CORNERS:
+    for corner in corners:
         table = {(row[1], row[2]): row for row in rows if row[0] == corner}
         for code in (1, CODE, 127):
             _, _, _, f0, q, gain, peak = table[(code, code)]

@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import characterise  # noqa: E402
 import codemap  # noqa: E402
 
+CASES = ROOT / "tests" / "cases"
+
 
 # GM FIT
 
@@ -293,3 +295,13 @@ def test_code_pairs_hold_the_product():
     assert len(set(pairs)) == len(pairs)
     assert (52, 13) in pairs
     assert all(1 <= code2 < code1 <= 127 for code1, code2 in pairs[127:])
+
+
+def test_code_map_reads_the_bias_current():
+    values = codemap.read_params(str(CASES / "model_params_good"))
+    assert values["op.ib2"] == "5.0568e-06"
+
+
+def test_code_map_refuses_parameters_without_the_bias_current():
+    with pytest.raises(codemap.MapError, match="op.ib2"):
+        codemap.read_params(str(CASES / "model_params_no_bias"))
