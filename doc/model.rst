@@ -182,7 +182,9 @@ value, fit error and measured point to ``model_params.txt`` in its run folder.
 It runs the transistor filter at codes 1, 2 and 127 (both DACs alike) and the
 model filter at codes 1, 2, 26 and 127 in the ac bench's deck, with the
 sweep from 10 kHz to 10 MHz. A failed simulation, an unparsed file or a
-missing value stops it with a non-zero exit.
+missing value stops it with a non-zero exit. The Q shift is a stretch figure,
+so a failure on its code pairs is logged and leaves only its two figures out,
+and its row then reads as not measured.
 
 .. list-table::
    :header-rows: 1

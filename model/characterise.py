@@ -150,10 +150,8 @@ def ac_probe(source, name, f0, signals, sweep="lin 3 1k"):
     return "\n".join(lines)
 
 
-def port_admittance(source, f0, transfer=None):
+def port_admittance(source, f0):
     signals = [("yr", f"-real(i({source}))"), ("yi", f"-imag(i({source}))")]
-    if transfer:
-        signals += [("tr", f"-real(i({transfer}))"), ("ti", f"-imag(i({transfer}))")]
     return ac_probe(source, f"y_{source[1:]}.txt", f0, signals)
 
 
@@ -738,13 +736,18 @@ def main():
             pairs = pool.submit(run_filter, folder, "filter_qshift", "model filter at constant IS1 IS2",
                                 model_core(params_file), QSHIFT_PAIRS, True)
             model, _ = model.result()
-            shifted, _ = pairs.result()
+            # A stretch figure, so a failure here is logged and leaves only its figures out.
+            try:
+                shifted, _ = pairs.result()
+                for pair, (f0, q, _) in zip(QSHIFT_PAIRS, shifted):
+                    diagnostics.write(f"qshift codes {pair}: model f0 {f0 / 1e3:.3f} kHz, Q {q:.4f}\n")
+                shift = qshift([(f0, q) for f0, q, _ in shifted])
+            except (BenchError, MeasError, KeyError, ValueError) as error:
+                diagnostics.write(f"qshift: {error}\n")
+                shift = None
         for (code, _), (f0_t, q_t, gain_t), (f0_m, q_m, gain_m) in zip(codes, transistor, model):
             diagnostics.write(f"code {code}: transistor f0 {f0_t / 1e3:.3f} kHz, Q {q_t:.4f}, gain {gain_t:.3f} dB; "
                               f"model f0 {f0_m / 1e3:.3f} kHz, Q {q_m:.4f}, gain {gain_m:.3f} dB\n")
-        for pair, (f0, q, _) in zip(QSHIFT_PAIRS, shifted):
-            diagnostics.write(f"qshift codes {pair}: model f0 {f0 / 1e3:.3f} kHz, Q {q:.4f}\n")
-        shift, reached = qshift([(f0, q) for f0, q, _ in shifted])
     except (BenchError, MeasError, KeyError, ValueError) as error:
         diagnostics.write(f"error: {error}\n")
         print(f"model: {error}", file=sys.stderr)
@@ -775,8 +778,9 @@ def main():
     for (code, _), (f0_t, q_t, _), (f0_m, q_m, _) in list(zip(codes, transistor, model))[1:]:
         print(f"f0_err_c{code}_pct = {error_pct(f0_m, f0_t):.6g}")
         print(f"q_err_c{code}_pct = {error_pct(q_m, q_t):.6g}")
-    print(f"qshift_pct = {shift:.6g}")
-    print(f"qshift_q_reached = {reached:.6g}")
+    if shift is not None:
+        print(f"qshift_pct = {shift[0]:.6g}")
+        print(f"qshift_q_reached = {shift[1]:.6g}")
     return 0
 
 
