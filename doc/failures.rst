@@ -379,6 +379,18 @@ Vector named pi
    constant, and ``wrdata`` stopped with "Option 'singlescale' not possible"
    (model bench, tt). The vector was renamed.
 
+Code map transient stopped at the start
+   With the model that follows the tail, the code map's transient at code
+   94, tt, stopped at 4 ps with "timestep too small" on an implicit equation
+   of ccta1 (``python3 model/codemap.py build/codemap``). Removing any one of
+   L_X, C_F or the ZP pole let it pass, so the start was marginal rather than
+   wrong. Only the first amplitude (0.05 uA) of that code failed. A first step
+   of a tenth of the largest passed there, but at codes 69 and 70 it ran for
+   15 minutes without ending. Taken only as a retry of a failed deck, it ran
+   11 minutes on code 94 without ending, and a relative tolerance of 1e-3 did
+   not help. Both maps were stopped. This is not fixed, so the code map of the
+   present model does not run to its end.
+
 Open misses
 -----------
 

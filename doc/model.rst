@@ -223,7 +223,8 @@ ss_cold and ff_hot, commit 6dad59e, 2026-12-25, on the extracted core. The
 OTAs and the copies of both CCTAs are drawn alike and the extraction holds no
 resistance, so their DC fits agree to every printed digit, and the table gives
 ccta1's where one figure stands for both. The fit errors are the largest over
-codes 1 to 127.
+codes 1 to 127. The tt run was repeated at commit 9136dc2, whose bench differs
+only in what it does when the Q shift fails, and gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -553,7 +554,7 @@ Against the transistors
 The THD at f0 was run at tt on the model core inside the macro fixture, with
 the splitter, bias and DACs as transistors, in a copy of the ``thd_sweep``
 deck (20 periods at 400 points, THD from the last 10) with the parameters of
-the model bench runs above, 2026-12-24. The transistor figures are those of
+the model bench runs of commit 0798021, 2026-12-24. The transistor figures are those of
 ``signoff sim signoff/datasheet/datasheet.toml thd_sweep --corner tt
 --samples 0``.
 
@@ -603,9 +604,11 @@ Code map
 ``make codemap`` (outside CI) runs the model bench at tt, ss_cold and ff_hot,
 copies each run's parameters to ``build/codemap/CORNER`` and runs
 ``model/codemap.py``. That script drives the model core alone with ideal tails
-(code times the DAC unit, which is the code 26 tail over 26 at that corner)
-and an ideal input current into node A, and writes
-``build/codemap/codemap.csv``:
+(code times the DAC unit, which is the code 26 tail over 26 at that corner),
+the bias current into IB2 and IB3 that the bench measured, and an ideal input
+current into node A, with two ngspice processes. It writes
+``build/codemap/codemap.csv`` for the corners it is given (all three by
+default):
 
 .. list-table::
    :header-rows: 1
@@ -625,12 +628,19 @@ and an ideal input current into node A, and writes
        transients at 20 amplitudes between 0.05 and 50 uA, interpolated on
        log amplitude
 
-The map was made from the three model bench runs above (their parameter
-files copied to ``build/codemap``) by ``python3 model/codemap.py
+The map has not been made with the present model. On the parameter files of
+the three model bench runs of commit 6dad59e (copied to ``build/codemap``),
+``python3 model/codemap.py build/codemap`` (2026-12-25) stopped at tt on
+code 94, whose transient at the smallest amplitude failed at 4 ps with
+"timestep too small", and two remedies tried on it did not end (Design
+failures, Model). The figures below are those of the model of commit 0798021.
+
+The earlier map was made from the model bench runs of that commit (their
+parameter files copied to ``build/codemap``) by ``python3 model/codemap.py
 build/codemap``, 2026-12-24. It holds 127 Q = 1 rows and about 2600 Q pairs at
 each corner and took 5 minutes. The transistor figures are those of the
 ``signoff run signoff/kulbiquad.toml`` of commit e40e147 (span and thd_hi) and
-of the model bench runs above (code 26).
+of the model bench runs of commit 0798021 (code 26).
 
 .. list-table::
    :header-rows: 1

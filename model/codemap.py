@@ -136,13 +136,13 @@ def ac_map(folder, params, pairs):
 
 # PERMITTED INPUT PEAK
 
-def thd_curve(folder, params, code, unit, f0, first_step=1.0):
+def thd_curve(folder, params, code, unit, f0):
     lines = [f"alterparam ist1={code * unit:.6g}", f"alterparam ist2={code * unit:.6g}",
              f"alterparam freq={f0:.6g}"]
     step = 1 / (256 * f0)
     for index, amplitude in enumerate(AMPLITUDES):
         lines += [f"alterparam amp={amplitude:.6g}", "reset",
-                  f"tran {step * first_step:.6g} {SETTLE_PERIODS / f0:.6g} 0 {step:.6g}",
+                  f"tran {step:.6g} {SETTLE_PERIODS / f0:.6g} 0 {step:.6g}",
                   "let iout = i(vout)", f"wrdata thd_{code}_{index}.txt iout", "destroy all"]
     run(folder, f"thd_{code}", deck(folder, params, "\n".join(lines)),
         [f"thd_{code}_{index}.txt" for index in range(len(AMPLITUDES))])
@@ -151,16 +151,6 @@ def thd_curve(folder, params, code, unit, f0, first_step=1.0):
         table = read_table(os.path.join(folder, f"thd_{code}_{index}.txt"))
         curve.append(thd(table["time"], table["iout"], f0, THD_PERIODS))
     return curve
-
-
-def thd_curve_retried(folder, params, code, unit, f0):
-    # At code 94, tt, the model's start from the operating point stopped at
-    # 4 ps with the full first step. A tenth of it passes there, but makes
-    # other codes crawl, so it is taken only for a deck that failed.
-    try:
-        return thd_curve(folder, params, code, unit, f0)
-    except MapError:
-        return thd_curve(folder, params, code, unit, f0, first_step=0.1)
 
 
 def permitted_peak(curve):
@@ -197,7 +187,7 @@ def corner_map(base, corner):
     by_pair = dict(zip(pairs, results))
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
         curves = dict(zip(CODES, pool.map(
-            lambda code: thd_curve_retried(folder, params, code, unit, by_pair[(code, code)][0]), CODES)))
+            lambda code: thd_curve(folder, params, code, unit, by_pair[(code, code)][0]), CODES)))
     rows = []
     for pair, (f0, q, gain_db) in zip(pairs, results):
         code1, code2 = pair
@@ -219,7 +209,7 @@ def thd_check(base, corner):
     pairs = [(code, code) for code in CHECK_CODES]
     unit, results = ac_map(folder, params, pairs)
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
-        curves = list(pool.map(lambda item: thd_curve_retried(folder, params, item[0], unit, item[1][0]),
+        curves = list(pool.map(lambda item: thd_curve(folder, params, item[0], unit, item[1][0]),
                                zip(CHECK_CODES, results)))
     for code, (f0, _, _), curve in zip(CHECK_CODES, results, curves):
         values = " ".join(f"{curve[AMPLITUDES.index(amplitude)]:.1f}" for amplitude in DATASHEET_AMPLITUDES)
