@@ -5,13 +5,15 @@
 
 module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     inout y, x, zp, zn, zn2, on, is, en, vdd, vss;
-    electrical y, x, zp, zn, zn2, on, is, en, vdd, vss, xb, copy_lag, zp_lag, ota_lag;
-    branch (x, xb) port;
+    electrical y, x, zp, zn, zn2, on, is, en, vdd, vss, xm, xb, copy_lag, zp_lag, ota_lag;
+    branch (x, xm) port;
+    branch (xm, xb) loop_gain;
     branch (vdd, is) tail_branch;
 
     // X PORT
     parameter real rx = 100 from (0:inf);           // X resistance at DC (Ohm)
-    parameter real lx = 0 from [0:inf);             // X inductance at f0, from the X loop's falling gain (H)
+    parameter real lx = 0 from [0:inf);             // X inductance from the X loop's falling gain (H)
+    parameter real rxp = 1e9 from (0:inf);          // across lx, the port's open-loop resistance (Ohm)
     parameter real vox = 0;                         // X offset from Y (V)
 
     // Z COPIES
@@ -85,7 +87,11 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
 
         // X PORT
         V(xb, vss) <+ V(y, vss) + vox;
-        V(port) <+ rx * I(port) + lx * ddt(I(port));
+        // The falling gain gives an inductance that turns into the open-loop
+        // resistance at high frequency, so lx has rxp across it.
+        V(port) <+ rx * I(port);
+        V(loop_gain) <+ lx * ddt(I(loop_gain));
+        I(xm, xb) <+ V(xm, xb) / rxp;
 
         // Z COPIES
         // The sense device can not carry less than zero, so each copy follows

@@ -472,6 +472,15 @@ def fit_copies(table, names):
     return values
 
 
+def loop_inductance(impedance, omega):
+    """L and its parallel R that give the X impedance above its DC value at one frequency."""
+    if impedance.imag <= 0:
+        raise BenchError("X impedance is not inductive at f0")
+    magnitude = abs(impedance) ** 2
+    resistance = magnitude / impedance.real if impedance.real > 0 else 1e9
+    return magnitude / (impedance.imag * omega), min(resistance, 1e9)
+
+
 def lag(transfer, omega):
     """Time constant of the single pole that gives the phase lag of a transfer."""
     if transfer.real <= 0:
@@ -539,7 +548,7 @@ def characterise(folder, op, f0):
         if len(impedance) != 3:
             raise BenchError(f"{table} has {len(impedance)} points, not 3")
         target["rx_ac"] = impedance[0].real
-        target["lx"] = impedance[-1].imag / omega
+        target["lx"], target["rxp"] = loop_inductance(impedance[-1] - target["rx_ac"], omega)
         transfer = tables[table]["hr"][-1] + 1j * tables[table]["hi"][-1]
         target["tz"] = lag(transfer / target[copy], omega)
     # ccta2's ZP copy runs through the PMOS inversion mirror as well, so it
@@ -552,7 +561,7 @@ def characterise(folder, op, f0):
 
 # MODEL CARDS
 
-CARD_KEYS = ["rx", "lx", "vox", "ib", "alpha_zp", "alpha_zn", "alpha_zn2", "gzp", "gzn", "gzn2",
+CARD_KEYS = ["rx", "lx", "rxp", "vox", "ib", "alpha_zp", "alpha_zn", "alpha_zn2", "gzp", "gzn", "gzn2",
              "czp", "czn", "czn2", "ezp", "ezn", "ezn2", "gm_a", "gm_b", "gm_r", "gm_c", "h2_a", "h2_b", "h2_c",
              "h2_d", "kvl_a", "kvl_b", "kvl_c", "io_a", "io_b", "io_c", "io_d", "go_a", "go_b", "go_c", "go_d", "co", "cf",
              "tp_a", "tp_b", "tp_c", "tp_d", "vis_0", "vis_n", "vis_s", "vis_r", "tz", "tzp"]

@@ -90,6 +90,19 @@ def test_lag_of_a_single_pole():
     assert characterise.lag(transfer, omega) == pytest.approx(4e-9, rel=1e-3)
 
 
+def test_loop_inductance_of_a_parallel_pair():
+    omega = 2 * math.pi * 1e6
+    inductive = 1j * omega * 75e-6
+    inductance, resistance = characterise.loop_inductance(inductive * 5850 / (inductive + 5850), omega)
+    assert inductance == pytest.approx(75e-6)
+    assert resistance == pytest.approx(5850)
+
+
+def test_loop_inductance_refuses_a_capacitive_port():
+    with pytest.raises(characterise.BenchError):
+        characterise.loop_inductance(30 - 400j, 2 * math.pi * 1e6)
+
+
 def test_lag_refuses_an_inverted_transfer():
     with pytest.raises(characterise.BenchError):
         characterise.lag(-1 + 0.01j, 1e6)
