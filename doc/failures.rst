@@ -388,8 +388,15 @@ Code map transient stopped at the start
    of a tenth of the largest passed there, but at codes 69 and 70 it ran for
    15 minutes without ending. Taken only as a retry of a failed deck, it ran
    11 minutes on code 94 without ending, and a relative tolerance of 1e-3 did
-   not help. Both maps were stopped. This is not fixed, so the code map of the
-   present model does not run to its end.
+   not help. The cause was in the model: L_X of ccta2 and the capacitance on
+   X2 (C_O, C_F and the wiring) made a resonance near 40 MHz with a Q near 90,
+   which the 3 ns steps left undamped. The X port now has the open-loop
+   resistance across L_X, fitted with it from the real and imaginary parts of
+   the X impedance at f0 (5.9 kOhm in ccta2 at tt), and the deck of code 94
+   runs through with the full first step. The whole map then ran the other
+   codes at tt, but code 92 at 0.1 uA ran for more than 5 minutes without
+   ending, and the map was stopped (commit 5b06e22). This is not fixed, so
+   the code map of the present model does not run to its end.
 
 Open misses
 -----------

@@ -20,12 +20,16 @@ bench is a check.
 Equations
 ---------
 
-X port. X follows Y through a resistance and an inductance. The inductance is
-the X loop's falling gain seen from the port, taken at f0:
+X port. X follows Y through a resistance and the impedance of the X loop's
+falling gain, an inductance L_X that turns into the port's open-loop
+resistance R_XP at high frequency, so R_XP is across L_X:
 
 .. math::
 
-   V_X = V_Y + V_{OX} + r_X I_X + L_X \frac{dI_X}{dt}
+   V_X = V_Y + V_{OX} + r_X I_X + \left(s L_X \parallel R_{XP}\right) I_X
+
+Without R_XP the port and the capacitance on X2 made a resonance near 40 MHz
+with a Q near 90, which stopped the code map's transients.
 
 Z copies. The sense device carries the class-A bias ``ib`` plus I_X and
 cannot go below zero, so every copy follows I_X down to ``-ib`` only. A smooth
@@ -148,7 +152,8 @@ margin):
   (ccta1 with EN3 set).
 - Z conductances at 1 kHz and capacitances at f0 from an AC run on each Z
   pin. C_F is taken off the ZP capacitance, which was measured with ON held.
-  L_X from the X impedance at f0.
+  L_X and R_XP from the X impedance at f0 less its value at 1 kHz, as the
+  parallel pair that gives both its real and its imaginary part.
 - ``tz`` from the phase of the copy that closes each loop (ZN of ccta2, ZP
   of ccta1) against I_X, and ``tzp`` of ccta2 from the phase of its ZP copy
   less ``tz``.
@@ -211,7 +216,7 @@ and its row then reads as not measured.
      - the Q that the shift is taken to
      - none
 
-In the runs below the bench took 2.0 minutes at tt, 1.8 at ss_cold and 3.6
+In the runs below the bench took 2.1 minutes at tt, 1.8 at ss_cold and 3.8
 at ff_hot, where every DC point needs gmin stepping, with two ngspice
 processes on a machine shared with other work.
 
@@ -219,12 +224,11 @@ Parameters per corner
 ---------------------
 
 From ``signoff sim signoff/kulbiquad.toml model --corner CORNER`` at tt,
-ss_cold and ff_hot, commit 6dad59e, 2026-12-25, on the extracted core. The
+ss_cold and ff_hot, commit 5b06e22, 2026-12-25, on the extracted core. The
 OTAs and the copies of both CCTAs are drawn alike and the extraction holds no
 resistance, so their DC fits agree to every printed digit, and the table gives
 ccta1's where one figure stands for both. The fit errors are the largest over
-codes 1 to 127. The tt run was repeated at commit 9136dc2, whose bench differs
-only in what it does when the Q shift fails, and gave the same figures.
+codes 1 to 127.
 
 .. list-table::
    :header-rows: 1
@@ -239,8 +243,12 @@ only in what it does when the Q shift fails, and gave the same figures.
      - 437, 341
    * - L_X of ccta1, ccta2 (uH)
      - 76, 75
-     - 61, 68
+     - 61, 69
      - 92, 91
+   * - R_XP of ccta1, ccta2 (kOhm)
+     - 10.7, 5.9
+     - 7.9, 4.1
+     - 16.7, 9.0
    * - class-A bias ``ib`` (uA)
      - 8.26
      - 7.92
@@ -381,7 +389,7 @@ is 5 % (``model_f0`` at code 26, the own rows at codes 1, 2 and 127).
    * - f0 at code 26, transistors and model (kHz)
      - 978.2, 975.7
      - 845.0, 843.1
-     - 1141.0, 1137.3
+     - 1141.0, 1137.4
    * - f0 error at code 26
      - 0.25 %
      - 0.22 %
@@ -389,36 +397,38 @@ is 5 % (``model_f0`` at code 26, the own rows at codes 1, 2 and 127).
    * - Q at code 26, transistors and model
      - 0.985, 0.991
      - 0.976, 0.980
-     - 0.990, 0.999
+     - 0.990, 1.000
    * - Q error at code 26
-     - 0.65 %
-     - 0.44 %
-     - 0.93 %
+     - 0.66 %
+     - 0.45 %
+     - 0.95 %
    * - f0 at code 127, transistors and model (kHz)
-     - 1394.1, 1370.1
-     - 1182.1, 1150.4
-     - 1680.8, 1659.5
+     - 1394.1, 1370.0
+     - 1182.1, 1150.3
+     - 1680.8, 1659.4
    * - f0 error at code 127
      - 1.73 %
-     - 2.68 %
-     - 1.27 %
+     - 2.69 %
+     - 1.28 %
    * - Q at code 127, transistors and model
-     - 0.936, 0.950
+     - 0.936, 0.951
      - 0.934, 0.943
-     - 0.932, 0.956
+     - 0.932, 0.957
    * - Q error at code 127
-     - 1.56 %
-     - 0.87 %
-     - 2.57 %
+     - 1.63 %
+     - 0.93 %
+     - 2.67 %
 
 Every row is met at every corner. The largest errors are at code 127, where
 the model's f0 reads 1.3 to 2.7 % low, and at code 1 at ff_hot (2.1 % high).
+Before R_XP was in the X port, the same runs at commit 6dad59e gave every
+figure of this table within 0.1 % of those above.
 
 A tracking error of the model now shows in these rows. With ccta2's ZP copy
-gain cut by 10 % in the tt model card (1.0005 to 0.9005) and the model filter
-run again on it at the four codes, in a scratch copy of the tt run folder, Q
-read 1.107, 1.094, 1.125 and 1.056 at codes 26, 1, 2 and 127, which is 12 to
-13 % above the transistors. The f0 moved by 0.4 % or less.
+gain cut by 10 % in the model card of the tt run above (1.0005 to 0.9005)
+and the model filter run again on it at the four codes, in a scratch copy of
+that run's folder, Q read 1.107, 1.094, 1.125 and 1.057 at codes 26, 1, 2 and
+127, which is 12 to 13 % above the transistors. The f0 moved by 0.4 % or less.
 
 Planted fault
 -------------
@@ -428,12 +438,12 @@ the band of ``main_f0``. The model is characterised on whatever core is
 drawn, so its errors stay small under a circuit slip, while its own f0 moves
 with the core. The planted fault ``ccta2_degeneration_half`` draws ccta2's
 degeneration resistor at half length. It was applied to a copy of the project
-at commit 6dad59e (``patch -p1``, ``make build``), and ``signoff sim
+at commit 5b06e22 (``patch -p1``, ``make build``), and ``signoff sim
 signoff/kulbiquad.toml model --corner tt`` (2026-12-25) gave a model f0 of
-1226.9 kHz against 1231.3 kHz on the transistors, so ``model_f0_own`` is
-missed while ``model_f0`` reads 0.36 %. The model's Q follows the transistors'
+1227.0 kHz against 1231.3 kHz on the transistors, so ``model_f0_own`` is
+missed while ``model_f0`` reads 0.35 %. The model's Q follows the transistors'
 too (0.803 against 0.792 at code 26), and every own row of the model's errors
-is met (the largest is Q at code 127, 3.2 %).
+is met (the largest is Q at code 127, 3.4 %).
 
 Q shift at constant IS1 IS2
 ---------------------------
@@ -467,7 +477,7 @@ it. Where the last pair stays below Q = 2, the shift is taken at that pair and
      - 1.91
      - 24.6 %
    * - ff_hot
-     - 1.014, 843.2 kHz
+     - 1.015, 843.3 kHz
      - 1.952, 687.7 kHz
      - 2.334, 611.8 kHz
      - 2
@@ -632,8 +642,11 @@ The map has not been made with the present model. On the parameter files of
 the three model bench runs of commit 6dad59e (copied to ``build/codemap``),
 ``python3 model/codemap.py build/codemap`` (2026-12-25) stopped at tt on
 code 94, whose transient at the smallest amplitude failed at 4 ps with
-"timestep too small", and two remedies tried on it did not end (Design
-failures, Model). The figures below are those of the model of commit 0798021.
+"timestep too small". R_XP in the X port cured that code. On the runs of
+commit 5b06e22 the map passed the AC map and 126 codes of the THD transients
+at tt, but the transient of code 92 at 0.1 uA ran for more than 5 minutes, and
+the map was stopped there (Design failures, Model). The figures below are
+those of the model of commit 0798021.
 
 The earlier map was made from the model bench runs of that commit (their
 parameter files copied to ``build/codemap``) by ``python3 model/codemap.py
