@@ -422,6 +422,69 @@ Permitted peak clamped without a word
    the amplitude, and the amplitudes start at 0.05 uA, which gives 0.21 uA at
    code 1, tt.
 
+Output conductance and pole held at the code 26 tail
+   go, tp, the linear range and the offset were taken at the code 26 tail and
+   held for every code, so the model read Q 0.82 against 0.974 at code 1 and
+   1.021 against 0.936 at code 127 (the model bench's decks run at those
+   codes, tt, commit 14251b2). go is 0.17 uS at 0.6 uA and 3.9 uS at 100 uA,
+   and tp 35 ns and 0.34 ns. Each is now a function of IS fitted over codes 1
+   to 127.
+
+Extra node admittances as a residual
+   The extra admittances of A and B were the transistor filter's node
+   admittances less the model's, so they took up whatever the model missed.
+   Measured with the loops open, A showed 0.34 pF more on the model than on
+   the transistors (model bench, tt), and the model's f0 read 1.9 % low at
+   code 26 and 4.1 % low at code 127. The cause was ccta2's ZP copy, which
+   runs through the PMOS inversion mirror and lags the ZN copies by 5.2 ns,
+   while the model gave every copy the lag of ZN. The ZP copy now has a pole
+   of its own, and the f0 error is 0.25 % at code 26 and 1.7 % at code 127.
+
+OTA pole with the gate-drain feedthrough
+   The OTA's transfer was taken with its output held, so the ZP to ON
+   capacitance (61 fF in ccta1) read as 1.5 ns more lag at the 1 MHz code,
+   and the same capacitance was also in the B to A coupling of the node
+   admittances. The model read Q 2.8 % high at code 26 (model bench, tt). The
+   feedthrough is now measured from the output side, taken out of the
+   transfer and carried as a capacitance of its own.
+
+Linear range from a tanh fit
+   kvl was first fitted per tail as the tanh whose output matches that of
+   the transistors at +-0.4 V. Above about 30 uA the transistors' odd output
+   at 0.4 V is larger than Gm times 0.4 V, so no tanh fits, and the fit of
+   kvl over the tail was out by 99 % (model bench, tt). kvl is now the odd
+   output at 0.4 V over IS, which is the saturated output where 0.4 V steers
+   the whole tail.
+
+Output conductance in three terms
+   go = a IS + b sqrt(IS) + c left 16 % of error over codes 1 to 127, because
+   go rises faster at the top tails, where the half tails leave saturation
+   (model bench, tt). A term in IS squared brings it to 3 %.
+
+Vector named pi
+   A vector named ``pi`` in the characterisation deck clashed with ngspice's
+   constant, and ``wrdata`` stopped with "Option 'singlescale' not possible"
+   (model bench, tt). The vector was renamed.
+
+Code map transient stopped at the start
+   With the model that follows the tail, the code map's transient at code
+   94, tt, stopped at 4 ps with "timestep too small" on an implicit equation
+   of ccta1 (``python3 model/codemap.py build/codemap``). Removing any one of
+   L_X, C_F or the ZP pole let it pass, so the start was marginal rather than
+   wrong. Only the first amplitude (0.05 uA) of that code failed. A first step
+   of a tenth of the largest passed there, but at codes 69 and 70 it ran for
+   15 minutes without ending. Taken only as a retry of a failed deck, it ran
+   11 minutes on code 94 without ending, and a relative tolerance of 1e-3 did
+   not help. The cause was in the model: L_X of ccta2 and the capacitance on
+   X2 (C_O, C_F and the wiring) made a resonance near 40 MHz with a Q near 90,
+   which the 3 ns steps left undamped. The X port now has the open-loop
+   resistance across L_X, fitted with it from the real and imaginary parts of
+   the X impedance at f0 (5.9 kOhm in ccta2 at tt), and the deck of code 94
+   runs through with the full first step. The whole map then ran the other
+   codes at tt, but code 92 at 0.1 uA ran for more than 5 minutes without
+   ending, and the map was stopped (commit 5b06e22). This is not fixed, so
+   the code map of the present model does not run to its end.
+
 Open misses
 -----------
 

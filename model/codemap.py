@@ -23,7 +23,7 @@ AMPLITUDES = [0.05e-6, 0.1e-6, 0.15e-6, 0.25e-6, 0.5e-6, 1e-6, 1.5e-6, 2e-6, 3e-
               7e-6, 8e-6, 10e-6, 13e-6, 16e-6, 20e-6, 30e-6, 50e-6]
 SETTLE_PERIODS = 12
 THD_PERIODS = 4
-MAX_PARALLEL = 3
+MAX_PARALLEL = 2
 CHECK_CODES = [1, CODE, 127]
 DATASHEET_AMPLITUDES = [0.25e-6, 0.5e-6, 1e-6, 2e-6, 5e-6, 8e-6]
 
@@ -40,7 +40,7 @@ def read_params(folder):
             if len(fields) != 2:
                 raise MapError(f"{folder}/model_params.txt: unparsed line '{line.strip()}'")
             values[fields[0]] = fields[1]
-    for key in ("op.vcm", "op.vout", "op.is1", "transistor.f0_khz"):
+    for key in ("op.vcm", "op.vout", "op.is1", "op.ib2", "op.ib3", "transistor.f0_khz"):
         if key not in values:
             raise MapError(f"{folder}/model_params.txt: no {key}")
     return values
@@ -54,8 +54,8 @@ def deck(folder, params, body, header=None):
 .param vcm={params['op.vcm']} vout={params['op.vout']} ist1=1u ist2=1u amp=0 freq=1meg
 VDD vdd 0 {{vdd}}
 VVCM vcm 0 {{vcm}}
-IIB2 vdd ib2 5u
-IIB3 vdd ib3 5u
+IIB2 vdd ib2 {params['op.ib2']}
+IIB3 vdd ib3 {params['op.ib3']}
 VEN3 en3 0 0
 VPDA pda 0 0
 VCLAMP clamp 0 0
@@ -186,8 +186,8 @@ def corner_map(base, corner):
     unit, results = ac_map(folder, params, pairs)
     by_pair = dict(zip(pairs, results))
     with ThreadPoolExecutor(max_workers=MAX_PARALLEL) as pool:
-        curves = dict(zip(CODES, pool.map(lambda code: thd_curve(folder, params, code, unit, by_pair[(code, code)][0]),
-                                          CODES)))
+        curves = dict(zip(CODES, pool.map(
+            lambda code: thd_curve(folder, params, code, unit, by_pair[(code, code)][0]), CODES)))
     rows = []
     for pair, (f0, q, gain_db) in zip(pairs, results):
         code1, code2 = pair
@@ -238,7 +238,7 @@ def main():
         return 0
     rows, checks = [], {}
     try:
-        for corner in CORNERS:
+        for corner in corners:
             corner_rows, checks[corner] = corner_map(base, corner)
             rows += corner_rows
     except (MapError, MeasError, OSError, KeyError) as error:
@@ -248,7 +248,7 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["corner", "code1", "code2", "f0_khz", "q", "gain_db", "peak_ua"])
         writer.writerows(rows)
-    for corner in CORNERS:
+    for corner in corners:
         table = {(row[1], row[2]): row for row in rows if row[0] == corner}
         for code in (1, CODE, 127):
             _, _, _, f0, q, gain, peak = table[(code, code)]
