@@ -28,6 +28,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 MIM_KEEPOUT = 2200     # capm to the nearest unrelated met3, above capm.11
 MIM_PAD_DROP = 2600    # capm edge to the centre of the plate pads below it
+MIM_BAND = 1200        # met4 contact bands on the top plate, as on the array units
+VIA3_ENCLOSURE = 65
 
 
 def nm(value):
@@ -207,9 +209,49 @@ def resistor(size, cell):
     return Device(size, cell, outline(cell), pads, tap=tap, rail=rail, body=2)
 
 
+def top_plate(cell):
+    """x0 y0 x1 y1 of the met4 over the capm: the generator's plate, or its two bands."""
+    (capm,) = boxes(cell, CAPM)
+    over = [b for b in boxes(cell, MET4)
+            if b[0] < capm[2] and b[2] > capm[0] and b[1] < capm[3] and b[3] > capm[1]]
+    return (min(b[0] for b in over), min(b[1] for b in over),
+            max(b[2] for b in over), max(b[3] for b in over))
+
+
+def banded(cell):
+    """The generated MIM under the same name, with its full met4 plate cut down to two
+    bands along the plate's bottom and top edges, each keeping the via3 cuts inside it.
+
+    Magic's capacitance-only extraction counts the full plate over the met3 bottom
+    plate as wiring in parallel with the capacitor, about 21 fF on a 15 x 15 um unit,
+    because it does not see the capm between them."""
+    plate = top_plate(cell)
+    bands = [(plate[0], plate[1], plate[2], plate[1] + MIM_BAND),
+             (plate[0], plate[3] - MIM_BAND, plate[2], plate[3])]
+
+    def within(box, area, inset=0):
+        return (box[0] >= area[0] + inset and box[1] >= area[1] + inset
+                and box[2] <= area[2] - inset and box[3] <= area[3] - inset)
+
+    copy = gdstk.Cell(cell.name)
+    for polygon in cell.polygons:
+        layer = (polygon.layer, polygon.datatype)
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found = (nm(x0), nm(y0), nm(x1), nm(y1))
+        if layer == MET4 and found == plate:
+            continue
+        if layer == VIA3 and within(found, plate):
+            if not any(within(found, band, VIA3_ENCLOSURE) for band in bands):
+                continue
+        copy.add(polygon.copy())
+    for band in bands:
+        rect(copy, MET4, *band)
+    return copy
+
+
 def mim(size, cell):
     (capm,) = boxes(cell, CAPM)
-    plate = max(boxes(cell, MET4), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    plate = top_plate(cell)
     (bottom,) = boxes(cell, MET3)
     pad_y = capm[1] - MIM_PAD_DROP
     top_x = plate[0] + 500
@@ -248,8 +290,12 @@ def load(instances, library):
         else:
             read = gdstk.read_gds(str(DEVICES / f"{cell_name(size)}.gds"))
             cell = read.top_level()[0]
-            for each in read.cells:
-                library.add(each)
+            if size[0] == MIM:
+                cell = banded(cell)
+                library.add(cell)
+            else:
+                for each in read.cells:
+                    library.add(each)
         if size[0] in MOS:
             devices[size] = mos(size, cell)
         elif size[0] == RESISTOR:
