@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # PLACEMENT
 # Rows from the bottom up. Devices in brackets abut on shared guard-ring bars; every
 # other device stands alone. A row holds either p-tap or n-well rings, never both.
+# Only devices of one width may abut, because the tap contacts of two rings of
+# different heights fall out of step on the shared bar and break licon.2.
 # The X stage's devices start each row, next to the left corridor.
 OTA_ROW = ("[XMTD1 XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C XMT2D XMT1D"
            " XMT1E XMT2E XMT2F XMT1F XMT1G XMT2G XMT2H XMT1H XMTD2]"
@@ -30,7 +32,8 @@ ROWS = {
     ],
     "ccta2": [
         OTA_ROW,
-        "XME8 XME7 XME2 XME1 XMSC [XMN1A1 XMN2A1 XMP1A XMSA XMSB XMP1B XMN2A2 XMN1A2]"
+        "XME8 XME7 XME2 XME1 XMSC [XMN1A1 XMN2A1 XMN2A2 XMN1A2 XMN1A3 XMN2A3 XMN2A4 XMN1A4]"
+        " [XMP1A XMSA XMSB XMP1B] [XMN1A5 XMN2A5 XMN2A6 XMN1A6 XMN1A7 XMN2A7 XMN2A8 XMN1A8]"
         " XMP2 XMN1B XMN2B XMP7",
         "XRC XME6 XME10 XME9 XME5 [XMP6A XMP13 XMP6B] XMB1 XMB4 XMB8 XMB10 XMB2 XMB3 XMB9 XMI1N XMI3N",
         "XME3 XME4 XME0 XMT5 XMT6 [XMN1C1 XMN2C1 XMN2C2 XMN1C2] XMN1D XMN2D",
