@@ -47,7 +47,7 @@ XME4 G ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps
 XME5 ET VBN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA tail
 XME6 G OFF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the sense gate off
 XRC X NCC VSS sky130_fd_pr__res_high_po_0p35 l=4 ; damping resistor, its zero adds phase near the crossover
-XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=11 l=11 ; compensation into the cascode source, 0.24 pF sets the crossover near 20 MHz with the drawn core, tuned on its extraction
+XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=11.25 l=11.25 ; compensation into the cascode source, 0.25 pF sets the crossover near 20 MHz, tuned on the drawn core's extraction with its banded plate
 
 * NON-INVERTED COPY
 XMP1A P1 G VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=2.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; copy of the sense device, finger 1 of 2
