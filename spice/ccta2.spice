@@ -26,8 +26,8 @@ XMB12 VCP PDAB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1
 * output offset are standard-VT NMOS and the large devices are static sources.
 XMX1 NXS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 8 uA class-A bias into X, ratio 8/5 to the diode
 XMX2 X VCP NXS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode
-XMSA NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sense device, unit 1 of 2; small, because its error cancels between the inverted copies and its gate loads the X loop
-XMSB NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 2 of 2
+XMSA NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense device, finger 1 of 2, same size as each copy; W/L 0.25 a finger for a low gm/ID, so a threshold mismatch between the copies gives less current
+XMSB NMS G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; finger 2 of 2
 XMSC X VCN NMS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, matches the copy drain voltage
 XME1 EA XS ET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; error amplifier, XS on the diode side
 XME2 EB Y ET VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; error amplifier
@@ -41,37 +41,25 @@ XME4 G ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps
 XME5 ET VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA tail, twice ccta1 because four copies load the gate node
 XME6 G PDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds the sense gate off
 XRC X NCC VSS sky130_fd_pr__res_high_po_0p35 l=6 ; damping resistor, its zero adds phase near the crossover
-XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=17 l=17 ; compensation into the cascode source, 0.58 pF for the larger copy gates, tuned on the drawn core's extraction
+XCC NCC EB sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; compensation into the cascode source, 0.72 pF for the slower sense devices, crossover near 10 MHz, tuned on the drawn core's extraction
 
 * INVERTED COPIES
-XMN1A1 N1A G N1M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier of four units over a lower tier of four, so each copy has 32 um2 at the sense device's W/L and unit; sets the output offset with its twin
-XMN1A2 N1A G N1M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier
-XMN1A3 N1A G N1M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier
-XMN1A4 N1A G N1M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier
-XMN1A5 N1M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier, an eighth wider, so the stack copies the sense device 1:1 at tt
-XMN1A6 N1M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier
-XMN1A7 N1M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier
-XMN1A8 N1M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier
+XMN1A1 N1A G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 um2 copy, finger 1 of 2, sets the output offset with its twin
+XMN1A2 N1A G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; finger 2 of 2
 XMN1B ZN VCN N1A VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
 XMN1C1 N1C VBP VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=12 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 432 um2 static cancel source, area for offset, finger 1 of 2
 XMN1C2 N1C VBP VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=12 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; finger 2 of 2
 XMN1D ZN VCP N1C VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode
-XMN2A1 N2A G N2M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier, sets the output offset with its twin
-XMN2A2 N2A G N2M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier
-XMN2A3 N2A G N2M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier
-XMN2A4 N2A G N2M VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; upper tier
-XMN2A5 N2M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier, an eighth wider, so the stack copies the sense device 1:1 at tt
-XMN2A6 N2M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier
-XMN2A7 N2M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier
-XMN2A8 N2M G VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 ; lower tier
+XMN2A1 N2A G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 8 um2 copy, finger 1 of 2, sets the output offset with its twin
+XMN2A2 N2A G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; finger 2 of 2
 XMN2B ZN2 VCN N2A VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
 XMN2C1 N2C VBP VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=12 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; 432 um2 static cancel source, area for offset, finger 1 of 2
 XMN2C2 N2C VBP VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=12 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; finger 2 of 2
 XMN2D ZN2 VCP N2C VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; cascode
 
 * NON-INVERTED COPY
-XMP1A P1 G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the sense device, unit 1 of 2
-XMP1B P1 G VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit 2 of 2
+XMP1A P1 G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the sense device, finger 1 of 2
+XMP1B P1 G VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; finger 2 of 2
 XMP2 PD VCN P1 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
 XMP10 PS PDA VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; standard-VT switch, the lvt mirror below leaks in power-down
 XMP3 P3 PD PS VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; inversion diode
