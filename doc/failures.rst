@@ -252,6 +252,112 @@ Cancel sink not tracking the class-A bias
    crossings). The sink is now two units of a diode fed by a half-size replica
    of the bias source, and the error at node A fell to 0.18 uA at ff_hot.
 
+Offset at the limit on other draws
+   The offset row passed on CI's draw only. The same bench with seeds 2 to 9
+   gave 356 to 472 nA, mean plus 3 sigma, against 400 nA, with a pooled sigma
+   of about 133 nA. To find the contributors, the offset bench ran with the
+   mismatch of one device group at a time (30 samples at tt, CI's draw,
+   schematic core of commit 14251b2). Every other transistor had its
+   instance parameter ``mult`` raised to 1e12, which in the kit's subcircuits
+   scales only the mismatch term.
+
+   ==========================================  ===========
+   group with mismatch                         sigma (nA)
+   ==========================================  ===========
+   ccta2's NMOS inverted copies (ZN, ZN2)      147
+   ccta2's PMOS cancel sources                 20.6
+   their cascodes                              3.1
+   rest of ccta2, sense device included        0.13
+   ccta1                                       0.12
+   splitter, bias and DACs                     0.26
+   none                                        0.05
+   ==========================================  ===========
+
+   The two 12.5 um2 NMOS copies set the offset alone, through the threshold
+   difference between them at their transconductance, since the node B loop
+   leaves only that difference at OUT.
+
+Larger copies on the sense gate
+   Every copy hangs on the sense gate node, whose pole lies inside the X2
+   loop, so copy area is paid for in X2 margin. With the banded compensation
+   MIMs (see below) and the sizes varied (X2 loop of the stab bench at ff_hot
+   on the extracted core; offset bench, 30 samples at tt, CI's draw, schematic
+   core):
+
+   ========================================================  ==========  =========
+   sense device and copies, a finger                         sigma (nA)  X2 margin
+   ========================================================  ==========  =========
+   all 2.5/2.5, 0.45 pF (as drawn before)                    148         55.1 deg
+   copies 5/5                                                73          34.5 deg
+   copies 4/4                                                91          41.7 deg
+   copies 4/4, sense device and ZP copy 1.5/1.5              91          45.7 deg
+   the same with 0.58 pF                                     91          56.8 deg
+   all 1.77/3.54                                                         45.0 deg
+   ========================================================  ==========  =========
+
+   The copies must keep the sense device's L, see the next note, so the
+   useful direction is a lower gm/ID at about the same gate area.
+
+Short sense device against long copies
+   The sense device and the ZP copy at L = 1.5 under copies at L = 4 put the
+   copies about 30 % high, with a gain at f0 of +2.38 dB and Q 1.12 (ac bench,
+   tt, extracted core). The kit's threshold moves with L.
+
+Stacked copies that distort
+   Each inverted copy was drawn as two tiers of four units of the sense
+   device's own size (W = 2, L = 2), 32 um2 at its W/L, with a lower tier an
+   eighth wider, because equal tiers read 6 % low (-0.48 dB at f0, Q 0.951,
+   ac bench, tt, schematic core). It gave a sigma of 77 to 90 nA over four
+   draws and 56.0 deg on X2 at ff_hot with 0.58 pF (extracted core), but
+   THD fell to -36.5 dB at tt and -35.8 dB at ss_cold (thd bench, extracted
+   core), against -44.5 dB at tt before. The same deck with equal tiers gave
+   -35.8 dB, and the old copies with 0.58 pF alone -44.8 dB (schematic core,
+   tt). A stack does not follow the single device's law over the 3 to 13 uA
+   swing, so its ratio to the sense device moves with the signal. The stack
+   was dropped.
+
+Guard rings of two widths abutted
+   The first drawing of the stacked copies abutted the 2.25 um lower-tier
+   units on the 2 um upper-tier ones. The tap contacts of the shared ring bars
+   then fell out of step and broke licon.2 at 56 places (Magic and KLayout
+   DRC, ``signoff run signoff/core.toml``). Only devices of one width abut
+   now.
+
+Copies at a lower gm/ID
+   With the sense device, the ZP copy and both inverted copies at W = 1,
+   L = 4 a finger (W/L 0.5 over two fingers, 8 um2 each), the gate node
+   carries 32 um2 and the copies give less current for a given threshold
+   difference. At 0.58 pF the X2 loop kept 52.2 deg at ff_hot (X loops of the
+   stab bench, extracted core), so ccta2's compensation is now 0.72 pF with
+   6 um of damping resistor, which crosses over near 10 MHz. The offset bench
+   at commit cf6e6d9 (``signoff sim signoff/kulbiquad.toml offset --corner tt
+   --samples 30``, extracted core, with ``--seed`` for the other draws) gave:
+
+   ==============  ==========  ====================
+   draw            sigma (nA)  mean + 3 sigma (nA)
+   ==============  ==========  ====================
+   CI's (seed 1)   77.3        240
+   seed 2          86.4        272
+   seed 3          86.4        261
+   seed 4          73.5        249
+   ==============  ==========  ====================
+
+   The slower X2 loop costs margin elsewhere: BR gain at three times f0 is
+   +0.58 dB at ff_hot (+0.23 dB before), and the top-code THD at ff_hot is
+   -35.6 dB (-38.3 dB before), so that open row now misses at every corner
+   (ac_br and thd_hi benches, same commit).
+
+Compensation MIMs tuned on phantom capacitance
+   The compensation MIMs kept the generator's full met4 plate, which the
+   capacitance-only extraction counts as wiring to the bottom plate, about
+   5 % of each capacitor. With two met4 bands in its place, as on the array
+   units, the X2 loop fell from 57.2 to 55.4 deg and the X1 loop from 62.2 to
+   61.0 deg at ff_hot (X loops of the stab bench, BR mode, extracted core of
+   commit 14251b2 with and without the bands). ccta1's MIM grew from 11 to
+   11.25 um, which puts back the capacitance that was tuned, and X1 reads
+   62.7 deg at ff_hot again (stab bench, commit cf6e6d9). ccta2's was
+   retuned with its new sense device and copies.
+
 Sequencer
 ---------
 
