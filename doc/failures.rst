@@ -342,6 +342,9 @@ Copies at a lower gm/ID
    seed 4          73.5        249
    ==============  ==========  ====================
 
+   Over 100 samples (``--samples 100``, the offset_100 row) sigma is 81.2 nA
+   and mean plus 3 sigma 249 nA. The 150 nA stretch stays unmet.
+
    The slower X2 loop costs margin elsewhere: BR gain at three times f0 is
    +0.58 dB at ff_hot (+0.23 dB before), and the top-code THD at ff_hot is
    -35.6 dB (-38.3 dB before), so that open row now misses at every corner
