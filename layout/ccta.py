@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # PLACEMENT
 # Rows from the bottom up. Devices in brackets abut on shared guard-ring bars; every
 # other device stands alone. A row holds either p-tap or n-well rings, never both.
+# Only devices of one width may abut, because the tap contacts of two rings of
+# different heights fall out of step on the shared bar and break licon.2.
 # The X stage's devices start each row, next to the left corridor.
 OTA_ROW = ("[XMTD1 XMT1A XMT2A XMT2B XMT1B XMT1C XMT2C XMT2D XMT1D"
            " XMT1E XMT2E XMT2F XMT1F XMT1G XMT2G XMT2H XMT1H XMTD2]"
