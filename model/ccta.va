@@ -73,6 +73,7 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
     // The lag nodes carry a current as a voltage, 1 V for 10 uA, so they
     // stay well above the voltage tolerance.
     parameter real lag_scale = 1e5;
+    parameter real lag_time = 1e-9;                 // fixed capacitance of the OTA's lag node, over 1 Ohm (s)
 
     real enable, sense, bias_slope, copy, copy_zp, tail, gm, kvl, vl, vos, vd, steer, h2, even, ota, go, tp;
 
@@ -137,7 +138,11 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
         // follow the current in each half. Both are held just above zero.
         go = smooth_max(go_a * tail + go_b * sqrt(tail) + go_c + go_d * tail * tail, 1e-10);
         tp = smooth_max(tp_a / tail + tp_b / sqrt(tail) + tp_c + tp_d * tail, 1e-12);
-        I(ota_lag, vss) <+ V(ota_lag, vss) - lag_scale * ota + tp * ddt(V(ota_lag, vss));
+        // The pole is a fixed capacitance on the lag node with a conductance
+        // that follows the tail. Written as tp times ddt(), it made OpenVAF
+        // add an implicit equation for the node's slope, on which transients
+        // at small inputs stalled in steps of 1e-19 s.
+        I(ota_lag, vss) <+ (V(ota_lag, vss) - lag_scale * ota) * lag_time / tp + lag_time * ddt(V(ota_lag, vss));
         I(on, vss) <+ -V(ota_lag, vss) / lag_scale + go * V(on, y) + co * ddt(V(on, vss));
         I(zp, on) <+ cf * ddt(V(zp, on));
     end
