@@ -482,8 +482,27 @@ Code map transient stopped at the start
    the X impedance at f0 (5.9 kOhm in ccta2 at tt), and the deck of code 94
    runs through with the full first step. The whole map then ran the other
    codes at tt, but code 92 at 0.1 uA ran for more than 5 minutes without
-   ending, and the map was stopped (commit 5b06e22). This is not fixed, so
-   the code map of the present model does not run to its end.
+   ending, and the map was stopped (commit 5b06e22). That stall had another
+   cause (next note).
+
+Code map transient stalled on the OTA pole
+   On the model bench runs of commit bc79d88 the map ran the AC map and most
+   transients at tt, but code 103 at 0.05 uA ran without end (``python3
+   model/codemap.py``, tt). Its deck alone crept at about 1 ps of simulated
+   time, and a run to 10 fs took 22860 time points and 617117 Newton
+   iterations. Whether it stalled turned on the stop time alone (it ran to 290
+   ns and stalled when asked for 295 ns). Gear integration, an abstol of 1 uA,
+   a vntol of 1 mV and a reltol of 1e-2, each tried alone, did not get it
+   through in 20 s. The cause was in the model. The OTA pole was written as
+   t_P times the derivative of the lag node, with t_P a function of the tail
+   current. OpenVAF can not take that as the derivative of a charge, so it
+   adds an implicit equation whose unknown is the node's slope (about 1e4
+   V/s). The failure at code 94 in the note above had been reported on that
+   same equation. The lag node now has a fixed capacitance of 1 ns over 1 Ohm
+   and a conductance of 1 ns / t_P, which is the same pole with no implicit
+   unknown. The deck of code 103 then runs in 0.3 s, the THD at code 26 moves
+   by less than 0.02 dB, and ``make codemap`` runs to its end at tt, ss_cold
+   and ff_hot (commit 37759f3).
 
 Open misses
 -----------

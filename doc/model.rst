@@ -115,6 +115,12 @@ transfer monotonic where the fit of h_2 is extrapolated:
 For small inputs this is G_m v_d + G_m h_2 v_d^2, with v_d = V_Y - V_ZP - V_OS.
 C_F is the input device's gate-drain capacitance from ZP to ON.
 
+The pole is carried on an internal node as a fixed capacitance of 1 ns over
+1 Ohm (``lag_time``) with a conductance of ``lag_time`` / t_P, which is the
+same equation. Written as t_P times the node's derivative, with t_P a
+function of the tail, it made OpenVAF add an implicit equation for the
+node's slope, and the code map's transients stalled on it.
+
 ccta1's conveyor runs only with EN3 set, as in the circuit. The model has no
 power-down and ignores PDA and CLAMP. The bias current into IB2 and IB3 is
 not modelled, because the conveyors' bias is in ``ib`` and the copies, but it
@@ -218,7 +224,8 @@ and its row then reads as not measured.
 
 In the runs below the bench took 2.1 minutes at tt, 1.8 at ss_cold and 3.8
 at ff_hot, where every DC point needs gmin stepping, with two ngspice
-processes on a machine shared with other work.
+processes on a machine shared with other work. The runs of commit 37759f3
+inside ``make codemap`` took about 2.5, 2.5 and 4.2 minutes.
 
 Parameters per corner
 ---------------------
@@ -357,7 +364,7 @@ is 5 % (``model_f0`` at code 26, the own rows at codes 1, 2 and 127).
    * - f0 at code 1, transistors and model (kHz)
      - 141.0, 141.5
      - 139.4, 139.4
-     - 138.6, 141.5
+     - 138.7, 141.5
    * - f0 error at code 1
      - 0.40 %
      - 0.01 %
@@ -422,7 +429,11 @@ is 5 % (``model_f0`` at code 26, the own rows at codes 1, 2 and 127).
 Every row is met at every corner. The largest errors are at code 127, where
 the model's f0 reads 1.3 to 2.7 % low, and at code 1 at ff_hot (2.1 % high).
 Before R_XP was in the X port, the same runs at commit 6dad59e gave every
-figure of this table within 0.1 % of those above.
+figure of this table within 0.1 % of those above. The runs of commit 37759f3,
+where the OTA pole is written without an implicit equation, agree with both
+tables to every printed digit, so the tables stand for that commit too. The
+transistors' f0 at code 1 at ff_hot, which had been printed here as 138.6 kHz,
+reads 138.7 kHz in them, as its 2.06 % error already implied.
 
 A tracking error of the model now shows in these rows. With ccta2's ZP copy
 gain cut by 10 % in the model card of the tt run above (1.0005 to 0.9005)
@@ -638,22 +649,23 @@ default):
        transients at 20 amplitudes between 0.05 and 50 uA, interpolated on
        log amplitude
 
-The map has not been made with the present model. On the parameter files of
-the three model bench runs of commit 6dad59e (copied to ``build/codemap``),
-``python3 model/codemap.py build/codemap`` (2026-12-25) stopped at tt on
-code 94, whose transient at the smallest amplitude failed at 4 ps with
-"timestep too small". R_XP in the X port cured that code. On the runs of
-commit 5b06e22 the map passed the AC map and 126 codes of the THD transients
-at tt, but the transient of code 92 at 0.1 uA ran for more than 5 minutes, and
-the map was stopped there (Design failures, Model). The figures below are
-those of the model of commit 0798021.
+The map below was made by ``make codemap`` on commit 37759f3, 2026-12-25.
+It ran to its end at the three corners in 15.2 minutes: 9.3 for the three
+model bench runs and 5.8 for ``model/codemap.py``, with two ngspice
+processes on a machine shared with other work. It holds 127 Q = 1 rows at
+each corner and 2623, 2631 and 2614 Q pairs at tt, ss_cold and ff_hot.
 
-The earlier map was made from the model bench runs of that commit (their
-parameter files copied to ``build/codemap``) by ``python3 model/codemap.py
-build/codemap``, 2026-12-24. It holds 127 Q = 1 rows and about 2600 Q pairs at
-each corner and took 5 minutes. The transistor figures are those of the
-``signoff run signoff/kulbiquad.toml`` of commit e40e147 (span and thd_hi) and
-of the model bench runs of commit 0798021 (code 26).
+With the tail fits of commit 2d3fdeb the map had not run to its end until
+then. It stopped at code 94 with "timestep too small" until R_XP was added to
+the X port (commit 5b06e22), and then a transient at code 92 ran without end,
+because of the way the OTA pole was written (Design failures, Model).
+
+The earlier map is that of the model of commit 0798021, made by ``python3
+model/codemap.py build/codemap`` from that commit's model bench runs,
+2026-12-24. The transistor figures are those of the model bench runs of
+commit 37759f3 (f0, Q and gain) and of the ``signoff run
+signoff/kulbiquad.toml`` of commit e40e147 (THD). The earlier map has no
+figure at code 64.
 
 .. list-table::
    :header-rows: 1
@@ -662,107 +674,128 @@ of the model bench runs of commit 0798021 (code 26).
      - tt
      - ss_cold
      - ff_hot
-   * - f0 at code 1, transistors and model (kHz)
-     - 141, 143.1
-     - 140, 141.8
-     - 139, 142.4
-   * - f0 at code 26, transistors and model (kHz)
-     - 981.0, 976.2
-     - 847.2, 844.1
-     - 1144.8, 1137.3
-   * - f0 at code 127, transistors and model (kHz)
-     - 1398, 1376
-     - 1185, 1155
-     - 1686, 1665
-   * - Q at code 26, transistors and model
-     - 0.985, 1.002
-     - 0.976, 0.997
-     - 0.991, 1.009
-   * - gain at f0 at code 26, transistors and model (dB)
-     - +0.12, +0.21
-     - -0.15, +0.10
-     - +0.30, +0.36
-   * - THD for 5 uA at f0 of code 127, transistors and model (dB)
-     - -32.7, -35.1
-     - -29.8, -33.3
-     - -38.3, -37.7
-   * - permitted peak at code 1, 26 and 127, model (uA)
-     - 0.21, 7.3, 4.5
-     - 0.20, 7.1, 3.7
-     - 0.19, 7.3, 5.9
+   * - f0 at code 1, transistors, earlier map and map (kHz)
+     - 141.0, 143.1, 143.5
+     - 139.4, 141.8, 142.9
+     - 138.7, 142.4, 142.0
+   * - f0 at code 26, transistors, earlier map and map (kHz)
+     - 978.2, 976.2, 977.1
+     - 845.0, 844.1, 844.5
+     - 1141.0, 1137.3, 1139.0
+   * - f0 at code 64, map (kHz)
+     - 1199.9
+     - 1014.4
+     - 1441.8
+   * - f0 at code 127, transistors, earlier map and map (kHz)
+     - 1394.1, 1376, 1372.9
+     - 1182.1, 1155, 1152.2
+     - 1680.8, 1665, 1665.5
+   * - Q at code 26, transistors, earlier map and map
+     - 0.985, 1.002, 0.998
+     - 0.976, 0.997, 0.993
+     - 0.990, 1.009, 1.003
+   * - gain at f0 at code 26, transistors, earlier map and map (dB)
+     - +0.11, +0.21, +0.18
+     - -0.15, +0.10, +0.08
+     - +0.30, +0.36, +0.33
+   * - THD for 5 uA at f0 of code 127, transistors, earlier map and map (dB)
+     - -32.7, -35.1, -35.5
+     - -29.8, -33.3, -33.7
+     - -38.3, -37.7, -38.1
+   * - permitted peak at code 1, earlier map and map (uA)
+     - 0.21, 0.156
+     - 0.20, 0.173
+     - 0.19, 0.128
+   * - permitted peak at code 26, earlier map and map (uA)
+     - 7.3, 7.19
+     - 7.1, 7.06
+     - 7.3, 7.23
+   * - permitted peak at code 64, map (uA)
+     - 7.34
+     - 7.00
+     - 7.65
+   * - permitted peak at code 127, earlier map and map (uA)
+     - 4.5, 4.72
+     - 3.7, 3.84
+     - 5.9, 6.2
+   * - largest permitted peak, earlier map and map (uA at code)
+     - 7.5 at 37, 7.64 at 43
+     - 7.3 at 37, 7.36 at 41
+     - 7.6 at 37, 7.85 at 45
 
-The map's f0 stays within 2.5 % of the transistors at codes 1, 26 and 127, at
-every corner. Its Q and gain at code 26 read a little higher than in the model
-bench, because the map drives node A with an ideal current and leaves out the
-splitter. At the one pair that the design review worked by hand, (52, 13), the
-map gives Q 1.22 and f0 943.5 kHz at tt, 3.4 % below code 26.
+The map's f0 rises with the code at every step and every corner, by 0.15 %
+at the smallest step (codes 125 to 127). It stays within 2.6 % of the
+transistors at codes 1, 26 and 127 at every corner, and within 0.8 % of the
+earlier map. Its Q and gain at code 26 read a little higher than in the
+model bench, because the map drives node A with an ideal current and leaves
+out the splitter. Over codes 1 to 127 the Q runs from 1.03 down to 0.95 at
+every corner. At the one pair that the design review worked by hand,
+(52, 13), the map gives Q 1.21 and f0 946.4 kHz at tt, 3.1 % below code 26
+(Q 1.22 and 943.5 kHz in the earlier map).
 
-The THD rows come from the map's THD check, ``python3 model/codemap.py --thd
-build/codemap_thd CORNER``, run on the parameter files of the model bench runs
-after the even-order term was added (2026-12-24). It runs the transients of
-the map at codes 1, 26 and 127 only and takes a few seconds. The other rows
-are from the full map before the term, which does not change them.
+The permitted peak rises with the code to its largest value near code 43 and
+then falls as h_2 grows. At codes 26 and 127 it is within 0.3 uA of the
+earlier map. At code 1 it fell from 0.21 to 0.16 uA at tt, because the
+present model reads 2.2 dB more THD there at 0.25 uA than the earlier one.
+Every peak lies inside the map's amplitudes, so none is written as a bound.
+
+The THD rows at the datasheet's amplitudes come from the map's THD check,
+``python3 model/codemap.py --thd build/codemap_thd``, run on the parameter
+files of the same ``make codemap`` (commit 37759f3, 2026-12-25). It runs the
+transients of the map at codes 1, 26 and 127 only, takes a few seconds, and
+gives the same f0 and peaks as the full map. The transistor figures are
+those of ``signoff sim signoff/datasheet/datasheet.toml thd_sweep --corner tt
+--samples 0``.
 
 .. list-table::
    :header-rows: 1
 
-   * - THD at tt, model and transistors (dB)
+   * - THD at tt, map and transistors (dB)
      - code 1
      - code 26
      - code 127
    * - 0.25 uA
-     - -34.3, -34.7
-     - -77.3, -72.0
-     - -61.3, -59.2
+     - -32.1, -34.7
+     - -77.1, -72.0
+     - -61.6, -59.2
    * - 0.5 uA
-     - -28.0, -27.4
-     - -71.2, -66.0
-     - -55.3, -53.2
+     - -25.5, -27.4
+     - -71.0, -66.0
+     - -55.6, -53.2
    * - 1 uA
-     - -18.4, -17.2
-     - -64.7, -60.0
-     - -49.3, -47.2
+     - -16.6, -17.2
+     - -64.5, -60.0
+     - -49.5, -47.2
    * - 2 uA
-     - -11.7, -11.1
-     - -57.3, -54.0
-     - -43.3, -41.1
+     - -11.2, -11.1
+     - -57.0, -54.0
+     - -43.5, -41.1
    * - 5 uA
-     - -8.3, -8.8
-     - -44.2, -45.5
-     - -35.1, -32.7
+     - -8.4, -8.8
+     - -43.6, -45.5
+     - -35.5, -32.7
    * - 8 uA
-     - -7.7, -8.1
-     - -32.3, -36.7
-     - -27.9, -27.0
+     - -7.8, -8.1
+     - -32.5, -36.7
+     - -30.3, -27.0
 
-At code 127 the map now reads 2.1 to 2.4 dB less THD than the transistors at
-tt up to 5 uA. For 5 uA it reads 3.5 dB less at ss_cold and 0.6 dB less at
+At code 127 the map reads 2.3 to 2.8 dB less THD than the transistors at tt
+up to 5 uA. For 5 uA it reads 3.9 dB less at ss_cold and 0.2 dB more at
 ff_hot. Most of the difference at tt comes from the macro fixture, which the
 map leaves out by driving node A with an ideal current. In the fixture the
 model core is within 0.9 dB of the transistors at code 127 (see Even order of
-the transconductor). The splitter's DC transfer
-is not the cause, and the fixture's own HD2 source has not been found. The
-map's permitted peak at code 127 (4.5 uA at tt, 3.7 uA at ss_cold) is
-therefore still above the transistors' (about 3.5 uA at tt, interpolated on
-log amplitude between 2 and 5 uA), so it must not go into the datasheet at
-high codes as it is.
+the transconductor). The splitter's DC transfer is not the cause, and the
+fixture's own HD2 source has not been found. The map's permitted peak at
+code 127 (4.7 uA at tt, 3.8 uA at ss_cold) is therefore still above the
+transistors' (about 3.5 uA at tt, interpolated on log amplitude between 2
+and 5 uA), so it must not go into the datasheet at high codes as it is.
 
-The whole map was run again on the same parameter files (``python3
-model/codemap.py build/codemap_thd``, 2026-12-24, about 6 minutes with two
-ngspice processes) and gives the same figures at codes 1, 26 and 127. The
-permitted peak now rises with the code to its largest value at code 37
-(7.5 uA at tt, 7.3 uA at ss_cold, 7.6 uA at ff_hot) and then falls as h_2
-grows, to 4.5, 3.7 and 5.9 uA at code 127.
+At code 1 the map reads up to 2.6 dB more THD than the transistors (at
+0.25 uA) and never more than 0.1 dB less, so its peak there is on the safe
+side. Both are past -36 dB at 0.25 uA.
 
-At code 1 the map is within 1.2 dB of the transistors at every amplitude.
-Both are past -36 dB at 0.25 uA. The map's amplitudes now start at 0.05 uA,
-and its permitted peak at code 1 is 0.21 uA at tt, 0.20 uA at ss_cold and
-0.19 uA at ff_hot (code map of 2026-12-24, made from the model bench runs of
-commit 0798021). A peak below the lowest amplitude would be written as
-<0.05.
-
-At code 26 the map reads 3.3 to 5.3 dB less THD than the transistors from
-0.25 to 2 uA, where h_2 is small (it changes sign near code 15). At 8 uA it
-reads 4.4 dB more, where the tanh and the class-A limit of the copies
-(``ib`` of 8.2 uA) set the model's distortion. Its peak at code 26 (7.3 uA) is on the safe side of
-the transistors' (above 8 uA).
+At code 26 the map reads 3.0 to 5.1 dB less THD than the transistors from
+0.25 to 2 uA, where h_2 is small (it changes sign near code 15). At 5 and
+8 uA it reads 1.9 and 4.2 dB more, where the tanh and the class-A limit of
+the copies (``ib`` of 8.3 uA) set the model's distortion. Its peak at code 26
+(7.2 uA) is on the safe side of the transistors' (above 8 uA).

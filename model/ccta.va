@@ -141,7 +141,7 @@ module ccta(y, x, zp, zn, zn2, on, is, en, vdd, vss);
         // The pole is a fixed capacitance on the lag node with a conductance
         // that follows the tail. Written as tp times ddt(), it made OpenVAF
         // add an implicit equation for the node's slope, on which transients
-        // at small inputs stalled in steps of 1e-19 s.
+        // at small inputs stalled in steps below 1e-18 s.
         I(ota_lag, vss) <+ (V(ota_lag, vss) - lag_scale * ota) * lag_time / tp + lag_time * ddt(V(ota_lag, vss));
         I(on, vss) <+ -V(ota_lag, vss) / lag_scale + go * V(on, y) + co * ddt(V(on, vss));
         I(zp, on) <+ cf * ddt(V(zp, on));
