@@ -646,6 +646,26 @@ THD at the top code, attempts 1 to 3
    permitted input peak at high codes must fall below 5 uA, from the model's
    code map.
 
+   ccta2's copies at W = 1, L = 4 (for the offset) slowed the X2 loop from
+   17.8 to about 10 MHz, and the row at ff_hot fell from -38.3 to -35.6 dB;
+   tt and ss_cold read -32.6 and -29.9 dB (CI run of commit a46b53b).
+
+Model Q at the top code, attempt 1
+   After ccta2's copies moved to W = 1, L = 4, the model's Q at code 127 read
+   6.1 % above the extracted core at ff_hot (0.953 against 0.898), 3.4 % at
+   tt and 2.0 % at ss_cold, against 5 % (model bench, CI run of commit
+   a46b53b). The same bench on the old copies read 2.7 % at ff_hot. The
+   first attempt was a diagnosis on the model filter at code 127, ff_hot,
+   each model parameter scaled alone (model filter deck of that run, edited
+   by hand). Twice ccta2's X inductance moved Q by +0.4 %, its copy poles by
+   up to +0.5 %, its ZP copy pole by -1.9 % with f0 2 % too high, twice
+   either OTA's pole by +0.5 %, copy gains peaked as the transistors' X2
+   copies do at 1.7 MHz (+1.2 to +1.8 %) by -0.3 %, and twice ccta1's output
+   conductance by -3.6 %. The node admittances of A and B, measured again at
+   code 127 and 1.7 MHz, left the extra conductances within 4 nS of those at
+   code 26. None of these accounts for the 6 %, so the row stays open with
+   its figures in the pending list.
+
 Benches
 -------
 
