@@ -221,3 +221,84 @@ Third review
        VSS, and the README states that load range.
      - stab bench on the drawn core, all load cases: 64.5 deg at tt, 57.9 deg
        at ff_hot (the X2 loop is then the least).
+
+Review of the drawn build
+-------------------------
+
+The landed build was reviewed again, one area to each reviewer (layout and
+extraction, the model, the logic and its flow, the documents), together with
+the plan for fine codes and the f0 calibration. The rows below are the
+findings that the offset, fine-code and model work covers. The figures come
+from ``.ci/run`` on a clean clone of commit 89d6cb1 unless a row names
+another run. The findings on the routed sequencer, the datasheet's permitted
+peak and the calibration stay open for the work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covering run, figure
+   * - T1
+     - The compensation MIMs kept the generator's full met4 plate, which the
+       extraction counts as about 5 % phantom wiring. Cc was tuned on it.
+     - degrades stability margin
+     - Both are drawn with two met4 bands like the array units. ccta1's grew
+       to 11.25 um to restore its capacitance, and ccta2's was retuned with
+       its new copies (19 um, damping resistor l = 6).
+     - stab on the extracted core: least margin 64.6, 64.1 and 61.8 deg at
+       tt, ss_cold and ff_hot. ``signoff/core.toml``: DRC and LVS clean.
+   * - T2
+     - A, B and X2 are joined outside the drawn core, but their wire
+       estimates had been dropped.
+     - netlist incomplete
+     - The filter wiring carries 20 fF on A, 25 fF on B, 8 fF from A to B,
+       and 20 fF on X1 and on X2.
+     - ac and stab at every corner: Q 0.972 to 0.977, gain -0.13 to
+       +0.26 dB, margins as in T1.
+   * - T4
+     - The model's output conductance, OTA pole, linear range and offset
+       were taken at the code 26 tail, so Q read 16 % low at code 1.
+     - blocks the model over the code map
+     - Every tail-dependent parameter and the IS pin's voltage are fitted
+       functions of IS over codes 1 to 127 at the corner.
+     - model bench, own rows at coarse codes 1, 2 and 127: f0 within 2.9 %
+       and Q within 3.4 % at every corner, except Q at code 127 at ff_hot
+       (6.1 %, open and listed in the pending list).
+   * - T5
+     - The extra node admittances were the residual between transistor and
+       model filters, which hid a tracking error.
+     - a tracking error hidden
+     - A and B are measured as node admittances of the extracted core with
+       every CCTA terminal held and the damping loop open. The bias current
+       into the IB pins is read from the bias block.
+     - the same rows. A 10 % cut in ccta2's ZP copy in the tt model card now
+       reads Q 12 to 13 % high at all four codes (model filter rerun by hand
+       on the card of commit 5b06e22).
+   * - T6
+     - The Q shift was taken past the top code with ideal tails.
+     - a stretch figure that is not measured
+     - Code pairs of constant product (12, 12) to (72, 2), interpolated to
+       Q = 2 and never past the top code, printed with the Q reached.
+     - model bench: 23.3, 24.6 and 20.0 % (Q reached 2, 1.91 and 2). The
+       stretch row stays missed.
+   * - T11
+     - The offset row passed on CI's draw only, with a pooled sigma of about
+       133 nA.
+     - blocks the offset row on other draws
+     - ccta2's sense device and copies are two fingers of W = 1, L = 4 each,
+       a lower gm/ID at less gate area than before, so the X2 loop keeps its
+       margin. The NMOS copies set the offset alone (failure notes).
+     - offset rows at tt: 204 nA (sigma 66 nA) on CI's draw of 30, 219 nA
+       (sigma 71 nA) on 100 samples, 195, 290 and 292 nA on seeds 2 to 4.
+   * - C1
+     - A fine DAC of exactly one unit leaves gaps at most coarse carries
+       under the unit's 2.1 % mismatch.
+     - blocks the fine-code row
+     - Seven fine bits of a unit / 64 spanning two units, strings of one
+       device on the coarse gate line under one lvt shield a bit.
+     - fine_gap, 30 samples at tt: largest reachable gap 1.49 to 1.63 %.
+       fine_step at every corner: 0.57 to 0.64 % near 250 kHz.
