@@ -188,11 +188,12 @@ In the source column, extracted means the drawn core from its capacitance
 extraction with the splitter, bias and DACs as schematic netlists (signoff
 labels such a mixed netlist schematic). The runs are:
 
-- S: signoff run signoff/kulbiquad.toml of commit a15c592, 2026-12-24
+- S: the signoff run of signoff/kulbiquad.toml in .ci/run on a clean clone of
+  commit 89d6cb1, 2026-12-25
 - N: signoff sim signoff/datasheet/datasheet.toml noise --corner
   tt,ss_cold,ff_hot --samples 0, 2026-12-24
-- M: signoff sim signoff/kulbiquad.toml model --corner CORNER at tt,
-  ss_cold and ff_hot, commit 0798021, 2026-12-24
+- M: the model bench in the same run as S (commit 89d6cb1), at tt, ss_cold
+  and ff_hot
 
 The plots are drawn by ``make datasheet`` from the runs named in their
 captions.
@@ -210,79 +211,79 @@ captions.
      - Run
    * - f0 at code pair 1
      - at most 250 kHz
-     - 141.4 kHz
-     - 139.8 kHz
-     - 139.1 kHz
+     - 141.0 kHz
+     - 139.6 kHz
+     - 138.5 kHz
      - extracted
      - S
    * - f0 at code pair 127
      - at least 1000 kHz
-     - 1398 kHz
-     - 1185 kHz
-     - 1686 kHz
+     - 1403 kHz
+     - 1187 kHz
+     - 1702 kHz
      - extracted
      - S
    * - f0 at code pair 26
      - 950 to 1050 kHz, tt
-     - 981.0 kHz
-     - 847.2 kHz
-     - 1144.8 kHz
+     - 981.3 kHz
+     - 847.0 kHz
+     - 1147.4 kHz
      - extracted
      - S
    * - Q at code pair 26
      - 0.85 to 1.2
-     - 0.985
-     - 0.976
-     - 0.991
+     - 0.977
+     - 0.973
+     - 0.972
      - extracted
      - S
    * - Gain at f0
      - -2 to +1 dB
-     - +0.12 dB
-     - -0.15 dB
-     - +0.30 dB
+     - +0.11 dB
+     - -0.13 dB
+     - +0.26 dB
      - extracted
      - S
    * - Rejection at 5 f0
      - at least 12 dB (own row)
-     - 13.7 dB
-     - 13.5 dB
-     - 14.0 dB
+     - 13.2 dB
+     - 13.3 dB
+     - 13.2 dB
      - extracted
      - S
    * - Q, each of 30 mismatch samples
      - 0.85 to 1.2, tt (own row)
-     - 0.958 to 1.002
+     - 0.940 to 1.007
      -
      -
      - extracted
      - S
    * - Gain at f0, each of 30 mismatch samples
      - -2 to +1 dB, tt (own row)
-     - -0.30 to +0.51 dB
+     - -0.48 to +0.53 dB
      -
      -
      - extracted
      - S
    * - Output offset current, mean + 3 sigma of 30 samples
      - at most 400 nA, tt (stretch 150 nA)
-     - 349 nA
+     - 204 nA
      -
      -
      - extracted
      - S
    * - THD, 5 uA peak at f0, code pair 26
      - at most -36 dB
-     - -45.5 dB
-     - -41.5 dB
-     - -45.7 dB
+     - -46.3 dB
+     - -42.7 dB
+     - -43.6 dB
      - extracted
      - S
    * - THD, 5 uA peak at f0, code pair 127
      - at most -36 dB (own row)
-     - -32.7 dB
-     - -29.8 dB
-     - -38.3 dB
+     - -32.6 dB
+     - -29.9 dB
+     - -35.6 dB
      - extracted
      - S
    * - READY after PD falls, code pair 26
@@ -308,16 +309,16 @@ captions.
      - S
    * - Amplitude error at READY, code pair 2 (250 kHz)
      - at most 2 % (own row)
-     - 0.158 %
+     - 0.155 %
      - 0.123 %
-     - 0.167 %
+     - 0.159 %
      - extracted
      - S
    * - Power-down supply current, CLK running
      - at most 200 nA
-     - 5.3 nA
+     - 5.7 nA
      - 1.0 nA
-     - 16.4 nA
+     - 16.9 nA
      - extracted
      - S
    * - Active power, code pair 26
@@ -329,51 +330,51 @@ captions.
      - S
    * - Least phase margin, 0 to 20 pF from CM to VSS
      - at least 45 deg
-     - 64.5 deg
-     - 64.3 deg
-     - 57.9 deg
+     - 64.6 deg
+     - 64.1 deg
+     - 61.8 deg
      - extracted
      - S
    * - Bias start-up after PD falls or VDD ramps
      - at most 5 us
-     - 3.96 us
+     - 3.97 us
      - 3.94 us
-     - 3.99 us
+     - 4.01 us
      - extracted
      - S
    * - LP gain at f0/10
      - -2 to +1 dB (own row)
-     - -0.08 dB
-     - -0.12 dB
-     - -0.10 dB
+     - -0.11 dB
+     - -0.14 dB
+     - -0.15 dB
      - extracted
      - S
    * - LP phase at f0/10
      - 160 to 180 deg (own row)
      - 173.1 deg
      - 171.9 deg
-     - 173.9 deg
+     - 173.8 deg
      - extracted
      - S
    * - BR gain at f0/10
      - -2 to +1 dB (own row)
-     - -0.18 dB
-     - -0.25 dB
-     - -0.18 dB
+     - -0.20 dB
+     - -0.27 dB
+     - -0.22 dB
      - extracted
      - S
    * - BR gain at 3 f0
      - -2 to +1 dB (own row)
-     - +0.17 dB
-     - +0.05 dB
-     - +0.23 dB
+     - +0.43 dB
+     - +0.28 dB
+     - +0.58 dB
      - extracted
      - S
    * - BR notch depth below the f0/10 gain
      - at least 20 dB (own row)
-     - 42.6 dB
-     - 40.7 dB
-     - 44.6 dB
+     - 49.1 dB
+     - 47.3 dB
+     - 51.1 dB
      - extracted
      - S
    * - DAC error at code 127, output at 0.15 V
@@ -399,36 +400,37 @@ captions.
      - N
    * - Model f0, code pair 26
      - 950 to 1050 kHz, tt (own row)
-     - 977.8 kHz
-     - 845.0 kHz
-     - 1139.5 kHz
+     - 977.1 kHz
+     - 844.1 kHz
+     - 1140.2 kHz
      - model
      - M
    * - Model f0 against the extracted core, code pair 26
      - at most 5 %
-     - 0.33 %
-     - 0.26 %
-     - 0.46 %
+     - 0.43 %
+     - 0.34 %
+     - 0.63 %
      - model
      - M
    * - f0 shift for Q from 1 to 2 at constant IS1 IS2
      - at most 3 % (stretch)
-     - 24.3 %
-     - 24.2 %
-     - 23.8 %
+     - 23.3 %
+     - 24.6 %
+     - 20.0 %
      - model
      - M
 
-Three figures miss. THD at the top code pair for a 5 uA peak is -32.7 dB at
-tt and -29.8 dB at ss_cold. Our own row holds the top code to the
+Three figures miss. THD at the top code pair for a 5 uA peak is -32.6 dB at
+tt, -29.9 dB at ss_cold and -35.6 dB at ff_hot. Our own row holds the top code to the
 specification's -36 dB, and it misses because the transconductor half tails
 run near triode at code 127 and add second harmonic. The permitted input peak
 therefore falls below 5 uA at the high codes. This row stands in the
 project's pending list with its three attempts. The stretch offset (150 nA)
-is missed at 349 nA, and the stretch Q shift (3 %) at 24 %, because the
-degenerated Gm does not follow the tail, so Q = 2 at constant IS1 IS2 needs a
-tail ratio far outside the codes. Stretch rows gate nothing but are printed
-by every run.
+is missed at 204 nA, and the stretch Q shift (3 %) at 20 to 25 % on code
+pairs inside the range, because the degenerated Gm does not follow the
+tail. Stretch rows gate nothing but are printed by every run. The model's Q
+at code 127 reads 6.1 % above the extracted core at ff_hot (3.4 % at tt),
+against our own 5 % row, which stands in the pending list.
 
 Tuning and code map
 -------------------
