@@ -426,7 +426,13 @@ is 5 % (``model_f0`` at code 26, the own rows at codes 1, 2 and 127).
      - 0.93 %
      - 2.67 %
 
-Every row is met at every corner. The largest errors are at code 127, where
+Every row is met at every corner in these runs, which were made before
+ccta2's sense device and copies moved to two fingers of W = 1, L = 4 for the
+offset. On the core with those copies (CI run of commit 89d6cb1) the Q error
+at code 127 reads 3.4 % at tt, 2.0 % at ss_cold and 6.1 % at ff_hot, where
+the transistors' Q falls to 0.898 against the model's 0.953. That row is
+open and stands in the pending list, and the failure notes list what was
+varied to find its cause. In the runs above the largest errors are at code 127, where
 the model's f0 reads 1.3 to 2.7 % low, and at code 1 at ff_hot (2.1 % high).
 Before R_XP was in the X port, the same runs at commit 6dad59e gave every
 figure of this table within 0.1 % of those above. The runs of commit 37759f3,
