@@ -69,6 +69,34 @@ Two rows are open and listed in `signoff/pending` with their figures: the THD of
 
 With fine codes other than 0 the wake still holds: copies of the wake benches at coarse code 25 and at coarse code 1, both with fine code 127, gave READY at 12.00 us with amplitude errors of 0.002 % and 0.005 % at ss_cold (run once at commit 0579d86, not kept as benches). The strings of the fine bits load the DAC's gate line, so the tails settle later at large fine codes (2.7 us against 1.0 us to 95 %, `doc/failures.rst`).
 
+### Bench times
+
+The clean-clone `.ci/run` of 89d6cb1 took 1545 s on 8 cores. The table gives each bench's longest single run in it, at its slowest corner or sample, taken from the run folders' file times while the benches ran side by side. A mismatch bench runs once for each sample.
+
+| bench | longest run | where |
+|---|---|---|
+| startup | 541 s | ss_cold |
+| thd_hi | 378 s | ff_hot |
+| power | 350 s | tt |
+| thd | 323 s | tt |
+| pd | 275 s | ff_hot |
+| model | 226 s | ff_hot |
+| wake | 216 s | ff_hot |
+| wake_low | 191 s | ff_hot |
+| stab | 154 s | ff_hot |
+| flow | 87 s | no corner |
+| span | 47 s | tt |
+| fine_step | 45 s | tt |
+| ac | 36 s | tt, a mismatch sample |
+| ac_br | 22 s | ss_cold |
+| offset | 20 s | tt, a mismatch sample |
+| ac_lp | 19 s | ss_cold |
+| fine_gap | 18 s | tt, a mismatch sample |
+| idac | 4 s | ss_cold |
+| seq | 1 s | no corner |
+
+The start-up bench now runs with 20 ns steps over 10 us and the power bench averages over 0.6 us from 4.9 us. At tt, alone on the machine, they took 4.9 and 3.1 min against 8.4 and 4.5 min before, for the same start-up time (3.965 us) and 387.9 against 388.2 uW (`signoff sim` at commit 14251b2 with the decks changed).
+
 ### Sequencer
 
 The sequencer has its own checks, which no analog corner bears on. `tb/seq_tb.sv` wraps it in a model of the filter's settling at the 250 kHz code (tau = 1.27 us from the moment CLAMP falls and the bias is up) and checks every sequence with exact cycle timing: a single release in either CLK phase, PD raised again at every stage of a wake, a PD pulse shorter than a clock period, CLK stopped in power-down, during a wake and after READY, and PD held high from time zero. A PD that falls while CLK is high passes an early edge as the flops leave reset, and the bench accepts the sequence with or without that edge counted. It runs on the RTL and on the netlist mapped by `make seq`, with the kit's cell models at zero delay. `tb/seq_reset_tb.sv` holds PD high from time zero and counts every unknown output after the first CLK edge. `flow/seq.sh` runs the stock OpenROAD flow for sky130hd on a 60 x 60 um die with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate, and times each corner again on its own from the routed database.
