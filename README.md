@@ -67,7 +67,7 @@ The offset statistic of 30 samples spreads from draw to draw. Three other fixed-
 
 Two rows are open and listed in `signoff/pending` with their figures: the THD of a 5 uA input at the top code, and the model's Q at code 127 at ff_hot, where the transistors' Q falls to 0.898 since ccta2's copies were made longer for the offset. Stretch rows gate nothing and are printed as notes. The offset stretch (150 nA) and the Q shift (3 %) are both missed, as the table shows.
 
-With fine codes other than 0 the wake still holds: copies of the wake benches at coarse code 25 and at coarse code 1, both with fine code 127, gave READY at 12.00 us with amplitude errors of 0.002 % and 0.005 % at ss_cold (run once at commit 0579d86, not kept as benches). The strings of the fine bits load the DAC's gate line, so the tails settle later at large fine codes (2.7 us against 1.0 us to 95 %, `doc/failures.rst`).
+With fine codes other than 0 the wake still holds: copies of the wake benches at coarse code 25 and at coarse code 1, both with fine code 127, gave READY at 12.00 us with amplitude errors of 0.002 % and 0.005 % at ss_cold. They ran once, on commit 1bdb842, whose DACs are those of 89d6cb1 but whose CCTAs predate the offset change, and are not kept as benches. The strings of the fine bits load the DAC's gate line, so the tails settle later at large fine codes (2.7 us against 1.0 us to 95 %, `doc/failures.rst`).
 
 ### Bench times
 
