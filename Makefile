@@ -70,7 +70,7 @@ sim: build
 # CROSSINGS, OUTSIDE CI
 # Each block's short bench once at every crossing of the ranges. The logs are
 # read into doc/crossings.rst, failures too.
-CROSSING_BENCHES := ac span idac stab startup pd
+CROSSING_BENCHES := ac span idac stab startup pd thd
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low_vdd ss_low_rc ff_high_rc
 crossings: build
 	mkdir -p build/crossings

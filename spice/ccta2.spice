@@ -35,7 +35,7 @@ XME7 ED VCN EA VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 
 XME8 G VCN EB VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, its source takes the compensation current
 XME9 EA VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA more through the cascode
 XME10 EB VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA more through the cascode, so the feedforward through the compensation capacitor stays below the loop gain
-XME0 EV PDA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; supply switch, else the pair feeds the gate pull-down
+XME0 EV PDA VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; supply switch, else the pair feeds the gate pull-down; wide, so its 32 uA drop stays near 50 mV and the sense gate keeps its swing at 1.71 V
 XME3 ED ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror load, 15 uA each
 XME4 G ED EV VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; mirror load
 XME5 ET VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA tail, twice ccta1 because four copies load the gate node
