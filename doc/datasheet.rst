@@ -189,10 +189,10 @@ extraction with the splitter, bias and DACs as schematic netlists (signoff
 labels such a mixed netlist schematic). The runs are:
 
 - S: the signoff run of signoff/kulbiquad.toml in .ci/run on a clean clone of
-  commit 89d6cb1, 2026-12-25
+  commit c22d129, 2026-12-25
 - N: signoff sim signoff/datasheet/datasheet.toml noise --corner
   tt,ss_cold,ff_hot --samples 0, 2026-12-24
-- M: the model bench in the same run as S (commit 89d6cb1), at tt, ss_cold
+- M: the model bench in the same run as S (commit c22d129), at tt, ss_cold
   and ff_hot
 
 The plots are drawn by ``make datasheet`` from the runs named in their
@@ -218,16 +218,16 @@ captions.
      - S
    * - f0 at code pair 127
      - at least 1000 kHz
-     - 1403 kHz
-     - 1187 kHz
-     - 1702 kHz
+     - 1402 kHz
+     - 1185 kHz
+     - 1700 kHz
      - extracted
      - S
    * - f0 at code pair 26
      - 950 to 1050 kHz, tt
-     - 981.3 kHz
-     - 847.0 kHz
-     - 1147.4 kHz
+     - 980.8 kHz
+     - 846.1 kHz
+     - 1146.8 kHz
      - extracted
      - S
    * - Q at code pair 26
@@ -239,9 +239,9 @@ captions.
      - S
    * - Gain at f0
      - -2 to +1 dB
-     - +0.11 dB
-     - -0.13 dB
-     - +0.26 dB
+     - +0.10 dB
+     - -0.14 dB
+     - +0.25 dB
      - extracted
      - S
    * - Rejection at 5 f0
@@ -260,7 +260,7 @@ captions.
      - S
    * - Gain at f0, each of 30 mismatch samples
      - -2 to +1 dB, tt (own row)
-     - -0.48 to +0.53 dB
+     - -0.49 to +0.52 dB
      -
      -
      - extracted
@@ -274,16 +274,24 @@ captions.
      - S
    * - THD, 5 uA peak at f0, code pair 26
      - at most -36 dB
-     - -46.3 dB
-     - -42.7 dB
-     - -43.6 dB
+     - -45.9 dB
+     - -42.4 dB
+     - -43.2 dB
+     - extracted
+     - S
+   * - THD, 5 uA peak at f0, code pair 26, slow devices at 1.71 V and 85 C,
+       high resistors and capacitors
+     - at most -36 dB (own row)
+     -
+     - -47.1 dB (at 85 C)
+     -
      - extracted
      - S
    * - THD, 5 uA peak at f0, code pair 127
      - at most -36 dB (own row)
      - -32.6 dB
      - -29.9 dB
-     - -35.6 dB
+     - -35.7 dB
      - extracted
      - S
    * - READY after PD falls, code pair 26
@@ -331,8 +339,8 @@ captions.
    * - Least phase margin, 0 to 20 pF from CM to VSS
      - at least 45 deg
      - 64.6 deg
-     - 64.1 deg
-     - 61.8 deg
+     - 63.6 deg
+     - 61.4 deg
      - extracted
      - S
    * - Bias start-up after PD falls or VDD ramps
@@ -365,16 +373,16 @@ captions.
      - S
    * - BR gain at 3 f0
      - -2 to +1 dB (own row)
-     - +0.43 dB
-     - +0.28 dB
-     - +0.58 dB
+     - +0.40 dB
+     - +0.22 dB
+     - +0.55 dB
      - extracted
      - S
    * - BR notch depth below the f0/10 gain
      - at least 20 dB (own row)
-     - 49.1 dB
-     - 47.3 dB
-     - 51.1 dB
+     - 48.8 dB
+     - 46.7 dB
+     - 51.0 dB
      - extracted
      - S
    * - DAC error at code 127, output at 0.15 V
@@ -400,16 +408,16 @@ captions.
      - N
    * - Model f0, code pair 26
      - 950 to 1050 kHz, tt (own row)
-     - 977.1 kHz
-     - 844.1 kHz
-     - 1140.2 kHz
+     - 976.7 kHz
+     - 843.4 kHz
+     - 1139.8 kHz
      - model
      - M
    * - Model f0 against the extracted core, code pair 26
      - at most 5 %
-     - 0.43 %
-     - 0.34 %
-     - 0.63 %
+     - 0.41 %
+     - 0.32 %
+     - 0.61 %
      - model
      - M
    * - f0 shift for Q from 1 to 2 at constant IS1 IS2
@@ -421,7 +429,7 @@ captions.
      - M
 
 Three figures miss. THD at the top code pair for a 5 uA peak is -32.6 dB at
-tt, -29.9 dB at ss_cold and -35.6 dB at ff_hot. Our own row holds the top code to the
+tt, -29.9 dB at ss_cold and -35.7 dB at ff_hot. Our own row holds the top code to the
 specification's -36 dB, and it misses because the transconductor half tails
 run near triode at code 127 and add second harmonic. The permitted input peak
 therefore falls below 5 uA at the high codes. This row stands in the
@@ -429,7 +437,7 @@ project's pending list with its three attempts. The stretch offset (150 nA)
 is missed at 204 nA, and the stretch Q shift (3 %) at 20 to 25 % on code
 pairs inside the range, because the degenerated Gm does not follow the
 tail. Stretch rows gate nothing but are printed by every run. The model's Q
-at code 127 reads 6.1 % above the extracted core at ff_hot (3.4 % at tt),
+at code 127 reads 5.9 % above the extracted core at ff_hot (3.2 % at tt),
 against our own 5 % row, which stands in the pending list.
 
 Tuning and code map

@@ -228,7 +228,8 @@ Review of the drawn build
 The landed build was reviewed again, one area to each reviewer (layout and
 extraction, the model, the logic and its flow, the documents), together with
 the plan for fine codes and the f0 calibration. The rows below are the
-findings that the offset, fine-code and model work covers. The figures come
+findings that the offset, fine-code and model work covers, with S1 a
+crossing case found after it. The figures come
 from ``.ci/run`` on a clean clone of commit 89d6cb1 unless a row names
 another run. The findings on the routed sequencer, the datasheet's permitted
 peak and the calibration stay open for the work that follows.
@@ -302,3 +303,9 @@ peak and the calibration stay open for the work that follows.
        device on the coarse gate line under one lvt shield a bit.
      - fine_gap, 30 samples at tt: largest reachable gap 1.49 to 1.63 %.
        fine_step at every corner: 0.57 to 0.64 % near 250 kHz.
+   * - S1
+     - Slow devices at 1.71 V and 85 C: THD -33.8 dB at code pair 26.
+       ccta2's error amplifier switch dropped 0.22 V.
+     - blocks thd
+     - The switch is W = 8 and drops 46 mV.
+     - thd_slow_hot: -47.1 dB, CI run of c22d129.

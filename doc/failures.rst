@@ -448,6 +448,32 @@ Compensation MIMs tuned on phantom capacitance
    62.7 deg at ff_hot again (stab bench, commit cf6e6d9). ccta2's was
    retuned with its new sense device and copies.
 
+Error amplifier switch at slow devices, 1.71 V and 85 C
+   With slow devices at 1.71 V and 85 C and high passives, a 5 uA peak at f0
+   of code pair 26 read -33.8 dB THD (thd bench at ss_cold moved to 85 C,
+   extracted core, commit 3e02de7), while the three locked corners held.
+   ccta2's sense device and copies leave saturation at the 13 uA peak of the
+   swing, so the sense gate climbs to 1.16 V there (schematic core). The
+   error amplifier's
+   supply switch XME0, at W = 2, dropped 0.22 V of its 32 uA, and the
+   mirror load XME4 left saturation before the gate got there. These runs
+   at the same corner found the cause:
+
+   - ccta2's PMOS cascode gate 62 mV lower, which gives the Z copies that
+     drive A and B more room, read -33.4 dB (extracted core), so their
+     headroom is not what limits.
+   - One block at a time on a 1.89 V supply (schematic core, -34.7 dB with
+     none): ccta2 read -46.7 dB, and ccta1, the splitter or the bias -34.3
+     to -34.7 dB. Within ccta2, the error amplifier's switch alone on 1.89 V
+     read -46.7 dB.
+   - VCM from a standard-VT diode, 53 mV lower at this corner, read -38.3 dB
+     (extracted core). A lower VCM takes the error amplifier's input pair
+     further from triode, but VCM also sets the DAC's headroom at code 127,
+     which is least at cold, so it was left where it is.
+
+   XME0 is now W = 8 and drops 46 mV, VCM is unchanged, and the row reads
+   -47.1 dB (extracted core, CI run of commit c22d129).
+
 Sequencer
 ---------
 

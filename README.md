@@ -22,50 +22,51 @@ With C1 on node A and C2 on node B, f0 = sqrt(gm1 gm2 / (C1 C2)) / 2 pi, Q = sqr
 
 ## Results
 
-The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from `.ci/run` on a clean clone of commit 89d6cb1 (2026-12-25, 8 cores), which ran `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on `signoff/kulbiquad.toml`. Rows marked model are figures of the Verilog-A model (`doc/model.rst`), characterised in the same run on the extracted core at the same corner, and compared there with the extracted core at coarse codes 1, 2, 26 and 127. Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs, with the fine codes at 0.
+The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic's own device cells, placed and wired with gdstk. It passes Magic and KLayout DRC with no error and matches its schematic in Netgen LVS, and every figure below marked extracted runs on its capacitance extraction, with the other blocks as schematic netlists. The figures come from `.ci/run` on a clean clone of commit c22d129 (2026-12-25, 8 cores), which ran `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on `signoff/kulbiquad.toml`. Rows marked model are figures of the Verilog-A model (`doc/model.rst`), characterised in the same run on the extracted core at the same corner, and compared there with the extracted core at coarse codes 1, 2, 26 and 127. Corners: tt is 1.8 V and 27 C, ss_cold is 1.71 V and -20 C with high resistors and capacitors, ff_hot is 1.89 V and 85 C with low ones. The 1 MHz, Q = 1 code is 26 on both DACs, with the fine codes at 0.
 
 ![drawn core](doc/core_layout.png)
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | f0 at code 1 | at most 250 kHz | 141 kHz | 140 kHz | 139 kHz | extracted |
-| f0 at code 127 | at least 1000 kHz | 1403 kHz | 1187 kHz | 1702 kHz | extracted |
+| f0 at code 127 | at least 1000 kHz | 1402 kHz | 1185 kHz | 1700 kHz | extracted |
 | f0 at the 1 MHz code | 950 to 1050 kHz, tt | 981 kHz |  |  | extracted |
 | Q | 0.85 to 1.2 | 0.977 | 0.973 | 0.972 | extracted |
 | Q of the drawn core's own configuration | 0.85 to 1.2 | 0.977 | 0.973 | 0.972 | extracted |
-| gain at f0 | -2 to +1 dB | +0.11 dB | -0.13 dB | +0.26 dB | extracted |
+| gain at f0 | -2 to +1 dB | +0.10 dB | -0.14 dB | +0.25 dB | extracted |
 | offset, mean + 3 sigma of 30 seeds | 400 nA, tt (stretch 150 nA) | 204 nA (sigma 66 nA) |  |  | extracted (the core's mismatch is the schematic's) |
 | offset, mean + 3 sigma of 100 seeds | 400 nA, tt (own row) | 219 nA (sigma 71 nA) |  |  | extracted |
-| THD, 5 uA peak at f0 | at most -36 dB | -46.3 dB | -42.7 dB | -43.6 dB | extracted |
+| THD, 5 uA peak at f0 | at most -36 dB | -45.9 dB | -42.4 dB | -43.2 dB | extracted |
+| THD, 5 uA peak at f0, slow devices at 1.71 V and 85 C with high resistors and capacitors | at most -36 dB (own row) |  | -47.1 dB (at 85 C) |  | extracted |
 | READY after PD falls | at most 20 us | 12.00 us | 12.00 us | 12.00 us | extracted |
-| amplitude error at READY | at most 2 % | 7e-06 % | 0.002 % | 8e-05 % | extracted |
+| amplitude error at READY | at most 2 % | 9e-06 % | 0.002 % | 8e-05 % | extracted |
 | power-down current | at most 200 nA | 5.7 nA | 1.0 nA | 16.9 nA | extracted |
 | active power | at most 500 uW, tt | 388 uW |  |  | extracted |
-| least phase margin, CM load 0 to 20 pF | at least 45 deg | 64.6 deg | 64.1 deg | 61.8 deg | extracted |
+| least phase margin, CM load 0 to 20 pF | at least 45 deg | 64.6 deg | 63.6 deg | 61.4 deg | extracted |
 | bias start-up | at most 5 us | 3.97 us | 3.94 us | 4.01 us | extracted |
 | BP rejection at 5 f0 | at least 12 dB (own row) | 13.2 dB | 13.3 dB | 13.2 dB | extracted |
 | Q, each of 30 seeds | 0.85 to 1.2, tt (own row) | 0.940 to 1.007 |  |  | extracted |
-| gain at f0, each of 30 seeds | -2 to +1 dB, tt (own row) | -0.48 to +0.53 dB |  |  | extracted |
+| gain at f0, each of 30 seeds | -2 to +1 dB, tt (own row) | -0.49 to +0.52 dB |  |  | extracted |
 | LP gain at f0/10 | -2 to +1 dB (own row) | -0.11 dB | -0.14 dB | -0.15 dB | extracted |
 | LP phase at f0/10 | 160 to 180 deg (own row) | 173.1 deg | 171.9 deg | 173.8 deg | extracted |
 | BR gain at f0/10 | -2 to +1 dB (own row) | -0.20 dB | -0.27 dB | -0.22 dB | extracted |
-| BR gain at 3 f0 | -2 to +1 dB (own row) | +0.43 dB | +0.28 dB | +0.58 dB | extracted |
-| BR notch depth below the f0/10 passband | at least 20 dB (own row) | 49.1 dB | 47.3 dB | 51.1 dB | extracted |
+| BR gain at 3 f0 | -2 to +1 dB (own row) | +0.40 dB | +0.22 dB | +0.55 dB | extracted |
+| BR notch depth below the f0/10 passband | at least 20 dB (own row) | 48.8 dB | 46.7 dB | 51.0 dB | extracted |
 | READY, 250 kHz code | at most 20 us (own row) | 12.00 us | 12.00 us | 12.00 us | extracted |
 | amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.155 % | 0.123 % | 0.159 % | extracted |
-| THD, 5 uA at f0 of code 127 | at most -36 dB (own row, open) | -32.6 dB | -29.9 dB | -35.6 dB | extracted |
+| THD, 5 uA at f0 of code 127 | at most -36 dB (own row, open) | -32.6 dB | -29.9 dB | -35.7 dB | extracted |
 | DAC error at code 127, tail at 0.15 V | -2 to +2 % (own row) | -0.80 % | -0.74 % | -0.98 % | schematic |
 | f0 step from fine code 63 to 64 on coarse code 1 | at most 1 % (own row) | 0.61 % | 0.57 % | 0.64 % | extracted |
 | largest gap between the DAC currents a coarse-then-fine search reaches, each of 30 seeds | at most 2.5 %, tt (own row) | 1.49 to 1.63 % |  |  | schematic |
-| model f0 at the 1 MHz code | 950 to 1050 kHz, tt (own row) | 977.1 kHz | 844.1 kHz | 1140.2 kHz | model |
-| model f0 against the transistors at the 1 MHz code | at most 5 % | 0.43 % | 0.34 % | 0.63 % | model |
-| model f0 against the transistors at code 1, 2, 127 | at most 5 % (own rows) | 0.37, 0.59, 2.13 % | 0.00, 0.48, 2.93 % | 2.02, 1.06, 2.05 % | model |
-| model Q against the transistors at code 1, 2, 127 | at most 5 % (own rows; code 127 open) | 0.73, 0.18, 3.37 % | 0.57, 0.19, 2.01 % | 1.02, 0.27, 6.14 % | model |
+| model f0 at the 1 MHz code | 950 to 1050 kHz, tt (own row) | 976.7 kHz | 843.4 kHz | 1139.8 kHz | model |
+| model f0 against the transistors at the 1 MHz code | at most 5 % | 0.41 % | 0.32 % | 0.61 % | model |
+| model f0 against the transistors at code 1, 2, 127 | at most 5 % (own rows) | 0.38, 0.60, 2.10 % | 0.01, 0.47, 2.88 % | 2.03, 1.06, 2.00 % | model |
+| model Q against the transistors at code 1, 2, 127 | at most 5 % (own rows; code 127 open) | 0.73, 0.18, 3.24 % | 0.57, 0.19, 1.78 % | 1.02, 0.26, 5.91 % | model |
 | f0 shift for Q from 1 to 2 at constant IS1 IS2, on code pairs (Q reached) | at most 3 % (stretch) | 23.3 % (2) | 24.6 % (1.91) | 20.0 % (2) | model |
 
 The offset statistic of 30 samples spreads from draw to draw. Three other fixed-seed draws of 30 at tt gave mean + 3 sigma of 195, 290 and 292 nA (sigma 62, 93 and 84 nA; `signoff sim signoff/kulbiquad.toml offset --corner tt --samples 30 --seed N` with N = 2, 3 and 4, commit 51d5b09), against 204 nA on CI's draw. The 100-sample row (sigma 71 nA) is the one we hold the design to.
 
-Two rows are open and listed in `signoff/pending` with their figures: the THD of a 5 uA input at the top code, and the model's Q at code 127 at ff_hot, where the transistors' Q falls to 0.898 since ccta2's copies were made longer for the offset. Stretch rows gate nothing and are printed as notes. The offset stretch (150 nA) and the Q shift (3 %) are both missed, as the table shows.
+Two rows are open and listed in `signoff/pending` with their figures: the THD of a 5 uA input at the top code, and the model's Q at code 127 at ff_hot, where the transistors' Q falls to 0.899 since ccta2's copies were made longer for the offset. Stretch rows gate nothing and are printed as notes. The offset stretch (150 nA) and the Q shift (3 %) are both missed, as the table shows.
 
 With fine codes other than 0 the wake still holds: copies of the wake benches at coarse code 25 and at coarse code 1, both with fine code 127, gave READY at 12.00 us with amplitude errors of 0.002 % and 0.005 % at ss_cold. They ran once, on commit 1bdb842, whose DACs are those of 89d6cb1 but whose CCTAs predate the offset change, and are not kept as benches. The strings of the fine bits load the DAC's gate line, so the tails settle later at large fine codes (2.7 us against 1.0 us to 95 %, `doc/failures.rst`).
 
@@ -95,6 +96,8 @@ The clean-clone `.ci/run` of 89d6cb1 took 1545 s on 8 cores. The table gives eac
 | idac | 4 s | ss_cold |
 | seq | 1 s | no corner |
 
+The thd bench at ss_cold moved to 85 C, which the own row thd_slow_hot added after that run, took 375 s in the clean-clone `.ci/run` of c22d129. That run took 1954 s in all, with `make crossings` running beside it at the lowest priority, so its other bench times are not tabled.
+
 The start-up bench now runs with 20 ns steps over 10 us and the power bench averages over 0.6 us from 4.9 us. At tt, alone on the machine, they took 4.9 and 3.1 min against 8.4 and 4.5 min before, for the same start-up time (3.965 us) and 387.9 against 388.2 uW (`signoff sim` at commit 14251b2 with the decks changed).
 
 ### Sequencer
@@ -109,9 +112,9 @@ The sequencer has its own checks, which no analog corner bears on. `tb/seq_tb.sv
 | worst hold slack, both corners | at least 0 ns | 0.100 ns | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
 | routing violations | 0 | 0 | `signoff sim signoff/kulbiquad.toml flow`, 2026-12-24 |
 
-The planted logic fault (`tests/faults/seq_ready_early.patch`, READY one count early) gives 80 failed checks, 40 on the RTL and 40 on the mapped netlist. The same figures came again in the CI run of 89d6cb1.
+The planted logic fault (`tests/faults/seq_ready_early.patch`, READY one count early) gives 80 failed checks, 40 on the RTL and 40 on the mapped netlist. The same figures came again in the CI run of c22d129.
 
-Four planted faults are caught. In the CI run of 89d6cb1 the DAC fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row (+15.5 to +15.8 %), the degeneration fault (`tests/faults/ccta2_degeneration_half.patch`, ccta2's degeneration resistor drawn at half length) by the model's own f0 row, and the logic fault by the sequencer bench. The layout fault (`tests/faults/core_c2_unit_open.patch`, one C2 unit left open) is caught by the core's LVS in the run of `signoff/core.toml`. The degeneration fault moves the transistors and the model together, so the model's f0 error stays small (0.66 %) while its own f0 leaves its band (1230 kHz at tt). The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.rst`. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+Four planted faults are caught. In the CI run of c22d129 the DAC fault (`tests/faults/idac_reference_units.patch`) is caught by the DAC row (+15.5 to +15.8 %), the degeneration fault (`tests/faults/ccta2_degeneration_half.patch`, ccta2's degeneration resistor drawn at half length) by the model's own f0 row, and the logic fault by the sequencer bench. The layout fault (`tests/faults/core_c2_unit_open.patch`, one C2 unit left open) is caught by the core's LVS in the run of `signoff/core.toml`. The degeneration fault moves the transistors and the model together, so the model's f0 error stays small (0.64 %) while its own f0 leaves its band (1229 kHz at tt). The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.rst`. What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -123,7 +126,7 @@ Four planted faults are caught. In the CI run of 89d6cb1 the DAC fault (`tests/f
 | `make flow` | runs the stock OpenROAD flow on the sequencer into `build/flow` and prints its slack and routing violations (the command bench `flow`) |
 | `make layout` | draws the filter core into `build/gds/core.gds` (also part of `make build`) |
 | `make picture` | renders `doc/core_layout.png` from the built GDS with KLayout |
-| `make crossings` | runs each block's short bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
+| `make crossings` | runs each block's short bench and the thd bench once at the crossings of the supply, temperature and process ranges, outside CI (`doc/crossings.rst`) |
 | `make codemap` | characterises the Verilog-A model on the extracted core at tt, ss_cold and ff_hot and runs it over every code, outside CI, into `build/codemap/codemap.csv` (`doc/model.rst`) |
 | `make datasheet` | runs the curve benches of `signoff/datasheet/datasheet.toml` outside CI and draws the plots of `doc/datasheet.rst` from them and from the code map |
 
