@@ -43,18 +43,22 @@ so each block's short bench was run once at each of them, outside CI, with
 
 The benches are ac (splitter and core), span (DACs in the circuit and the
 f0 reach), idac (the DAC at code 127 with its output held at 0.15 V), stab
-(every loop, with 0, 5 and 20 pF on CM), startup (bias) and pd (power-down
-with the sequencer's cells). The core is the extracted drawn core, and the
-other blocks are schematics. Mismatch samples were not run at the crossings.
+(every loop, with 0, 5 and 20 pF on CM), startup (bias), pd (power-down
+with the sequencer's cells) and thd (a 5 uA peak at f0 of code pair 26).
+The core is the extracted drawn core, and the other blocks are schematics.
+Mismatch samples were not run at the crossings.
 
 Results
 -------
 
-Run: ``make crossings`` on the design of the drawn core with the retuned
-conveyors and the CM driver rework (the netlists of commit e40e147),
-2026-12-24. Every row listed here is met at every crossing. The main f0 row
-is held at tt alone, so its value at a crossing is printed only as the ac
-figure.
+Run: ``make crossings`` on commit c22d129, 2026-12-25. It ran beside the
+clean-clone ``.ci/run`` of the same commit at the lowest priority, and its
+ss_hot runs of pd, startup and thd ran out of signoff's 30-minute time-out
+for lack of CPU. Those three were run again alone with the same command
+(``signoff sim signoff/crossings/crossings.toml BENCH --corner ss_hot
+--samples 0``) in a copy of the same tree. Every row listed here is met at
+every crossing. The main f0 row is held at tt alone, so its value at a
+crossing is printed only as the ac figure.
 
 .. list-table::
    :header-rows: 1
@@ -68,46 +72,46 @@ figure.
      - ff_high_rc
    * - ac, f0 (kHz)
      - tt only
-     - 760.9
-     - 1281.5
-     - 1139.2
-     - 1327.0
+     - 761.2
+     - 1280.5
+     - 1141.6
+     - 1326.0
      - 734.8
    * - ac, Q
      - 0.85 to 1.2
-     - 0.976
-     - 0.994
-     - 0.991
-     - 0.992
-     - 0.979
+     - 0.971
+     - 0.982
+     - 0.975
+     - 0.984
+     - 0.968
    * - ac, gain at f0 (dB)
      - -2 to +1
-     - -0.09
-     - +0.28
-     - +0.28
-     - +0.16
-     - -0.01
+     - -0.08
+     - +0.25
+     - +0.26
+     - +0.17
+     - -0.07
    * - ac, rejection at 5 f0 (dB)
      - at least 12
+     - 13.2
+     - 13.4
      - 13.5
-     - 13.9
-     - 14.2
-     - 14.5
-     - 13.3
+     - 14.0
+     - 12.9
    * - span, f0 at code 1 (kHz)
      - at most 250
-     - 109.1
-     - 183.5
-     - 141.2
-     - 182.2
-     - 107.5
+     - 108.9
+     - 182.7
+     - 140.9
+     - 181.8
+     - 107.1
    * - span, f0 at code 127 (kHz)
      - at least 1000
-     - 1082.7
-     - 1788.4
-     - 1673.1
-     - 1878.6
-     - 1057.1
+     - 1085.8
+     - 1791.6
+     - 1688.5
+     - 1883.0
+     - 1059.9
    * - idac, error at code 127 (%)
      - -2 to +2
      - -1.18
@@ -118,28 +122,42 @@ figure.
    * - stab, least phase margin (deg)
      - at least 45
      - 65.0
-     - 52.3
-     - 60.2
-     - 62.8
+     - 60.5
+     - 63.1
+     - 61.1
      - 59.2
    * - startup, bias settling (us)
      - at most 5
      - 3.96
-     - 3.96
-     - 3.98
+     - 3.97
+     - 4.00
      - 3.95
-     - 3.99
+     - 4.00
    * - pd, power-down current (nA)
      - at most 200
-     - 1.5
      - 1.6
-     - 11.2
+     - 1.6
+     - 11.3
      - 1.0
-     - 16.4
+     - 16.9
+   * - thd, 5 uA peak at f0 (dB)
+     - at most -36
+     - -47.1
+     - -43.6
+     - -44.7
+     - -39.2
+     - -49.1
 
-The least margins are near the top and bottom of the span: f0 at code 127
-is 1057 kHz with fast devices against high passives, and the X2 loop keeps
-52 deg at ff_cold.
+The least margins are at the edges of the span and in THD with slow devices
+in the cold: f0 at code 127 is 1060 kHz with fast devices against high
+passives, the least phase margin is 59.2 deg there, and THD is -39.2 dB with
+slow devices at -20 C and low passives, where f0 of code pair 26 is highest
+(1326 kHz).
+
+The own row thd_slow_hot moves the thd bench to 85 C, so each crossing also
+ran once at 85 C. Slow devices at 1.71 V with low passives read -43.1 dB
+there. The other four repeat ss_hot, ff_hot_low_vdd, ff_high_rc and the
+locked ff_hot corner, and read the same figures.
 
 Failures found and mended
 -------------------------
@@ -158,3 +176,7 @@ Failures found and mended
 - The ac bench printed mismatch rows at each crossing and ran 30 samples
   each. The crossings now run without samples, because the specification
   takes mismatch at typical.
+- The thd bench had never run at the crossings. At ss_hot, on commit
+  3e02de7, it read -33.8 dB, because ccta2's error amplifier switch dropped
+  0.22 V and left the sense gate short of swing (design failure notes). The
+  switch is wider now, and the own row thd_slow_hot holds this case in CI.
