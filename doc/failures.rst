@@ -453,10 +453,11 @@ Error amplifier switch at slow devices, 1.71 V and 85 C
    of code pair 26 read -33.8 dB THD (thd bench at ss_cold moved to 85 C,
    extracted core, commit 3e02de7), while the three locked corners held.
    ccta2's sense device and copies leave saturation at the 13 uA peak of the
-   swing, so the sense gate climbs to 1.16 V there (schematic core). The
-   error amplifier's supply switch XME0, at W = 2, dropped 0.22 V of its
-   32 uA, and the mirror load XME4 left saturation before the gate got
-   there. These runs at the same corner found the cause:
+   swing, so the sense gate climbs to 1.16 V there (thd fixture, schematic
+   core). The error amplifier's supply switch XME0, at W = 2, dropped 0.22 V
+   of its 32 uA, and the mirror load XME4 left saturation before the gate
+   got there. These runs at the same corner, each commit 3e02de7 with one
+   change, found the cause:
 
    - ccta2's PMOS cascode gate 62 mV lower, which gives the Z copies that
      drive A and B more room, read -33.4 dB (extracted core), so their

@@ -96,7 +96,7 @@ The clean-clone `.ci/run` of 89d6cb1 took 1545 s on 8 cores. The table gives eac
 | idac | 4 s | ss_cold |
 | seq | 1 s | no corner |
 
-The thd bench at ss_cold moved to 85 C, which the own row thd_slow_hot added after that run, took 375 s in the clean-clone `.ci/run` of c22d129. That run took 1954 s in all, with `make crossings` running beside it at the lowest priority, so its other bench times are not tabled.
+The own row thd_slow_hot, added since that run, runs the thd bench at ss_cold moved to 85 C, which took 375 s in the clean-clone `.ci/run` of c22d129. That run took 1954 s in all, with `make crossings` running beside it at the lowest priority, so its other bench times are not tabled.
 
 The start-up bench now runs with 20 ns steps over 10 us and the power bench averages over 0.6 us from 4.9 us. At tt, alone on the machine, they took 4.9 and 3.1 min against 8.4 and 4.5 min before, for the same start-up time (3.965 us) and 387.9 against 388.2 uW (`signoff sim` at commit 14251b2 with the decks changed).
 
