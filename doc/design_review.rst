@@ -304,8 +304,8 @@ peak and the calibration stay open for the work that follows.
      - fine_gap, 30 samples at tt: largest reachable gap 1.49 to 1.63 %.
        fine_step at every corner: 0.57 to 0.64 % near 250 kHz.
    * - S1
-     - Slow devices at 1.71 V and 85 C: THD -33.8 dB at code pair 26.
-       ccta2's error amplifier switch dropped 0.22 V.
+     - Slow devices at 1.71 V and 85 C: THD -33.8 dB at code pair 26
+       (commit 3e02de7). ccta2's error amplifier switch dropped 0.22 V.
      - blocks thd
      - The switch is W = 8 and drops 46 mV.
      - thd_slow_hot: -47.1 dB, CI run of c22d129.
