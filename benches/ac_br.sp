@@ -8,13 +8,31 @@ ISIG in cm dc 0 ac 1
 
 .control
 op
+* Passband points on a coarse sweep: a tenth of f0 and three times f0.
 ac dec 200 10k 100meg
 let h = i(vout)
-let gain = mag(h)
-meas ac br_low_db find vdb(h) at=100k
-meas ac br_high_db find vdb(h) at=3meg
-let floor = vecmin(gain)
-let br_notch_db = br_low_db - 20*log10(floor)
-print br_low_db br_high_db br_notch_db
+meas ac low_db find vdb(h) at=100k
+meas ac high_db find vdb(h) at=3meg
+* The null lies near f0; the coarse sweep only places it. Outside the
+* passband points the gain falls with frequency, so the least gain of the
+* whole sweep would be the end of the sweep, not the notch.
+meas ac f_rough min_at vdb(h) from=100k to=3meg
+set br_low = "$&low_db"
+set br_high = "$&high_db"
+let f_lo = f_rough/2
+let f_hi = f_rough*2
+set f_lo = "$&f_lo"
+set f_hi = "$&f_hi"
+* Fine sweep over half to twice the null's place (about f0/2 to 2 f0):
+* 4000 points a decade, 0.06 % steps, resolve a null of 60 dB.
+ac dec 4000 $f_lo $f_hi
+let h = i(vout)
+meas ac br_null_db min vdb(h)
+meas ac br_null_hz min_at vdb(h)
+let br_low_db = $br_low
+let br_high_db = $br_high
+let br_null_khz = br_null_hz/1000
+let br_notch_db = br_low_db - br_null_db
+print br_low_db br_high_db br_null_khz br_notch_db
 .endc
 .end
