@@ -69,7 +69,8 @@ Pins
      - Electrode return, driven by its own class-AB driver.
    * - OUT
      - current output
-     - Filtered current into the next stage's diode-connected NMOS input.
+     - Filtered current into the next stage's diode-connected NMOS input
+       (load at OUT in the operating conditions).
    * - IREF
      - current input
      - 5 uA reference current sourced into the pin.
@@ -132,14 +133,17 @@ Operating conditions
      - 0 to 20 pF
      - besides the electrode
    * - Load at OUT
-     - diode-connected NMOS, biased near 10 uA
-     - the next stage
+     - nfet_01v8 diode, W = 2 um, L = 1 um, fed 10 uA; OUT at 0.75 V
+       (ff_hot) to 0.82 V (ss_cold)
+     - the next stage as the benches draw it; the THD figures and permitted
+       peaks hold for this load
    * - Codes D1 and D2
      - 1 to 127
      - equal codes for Q = 1
    * - Input peak at f0
      - below the permitted peak of the code
-     - 0.2 uA at code pair 1, 7.3 uA at 26, 2.4 uA above 64
+     - the code map up to code pair 26 (0.2 uA at 1, 7.3 uA at 26); 2.4 uA
+       above 26
 
 Use rules
 ---------
@@ -151,10 +155,28 @@ Use rules
 - The load from CM to VSS must stay within 0 to 20 pF, because the CM driver
   is compensated for that range with the electrode attached.
 - The input peak at f0 must stay below the permitted peak of the selected
-  code (Tuning and code map). The conveyors and transconductors run on the
-  tail current, so the usable input falls at low codes (0.2 uA at code pair
-  1), and the transconductor half tails limit it at the top codes (2.4 uA
-  above code pair 64 over all corners).
+  code. Up to code pair 26 that is the code map's figure (Tuning and code
+  map); the conveyors and transconductors run on the tail current, so the
+  usable input falls at low codes (0.2 uA at code pair 1). Above code pair
+  26 the map's peaks are not met on transistors (the THD misses -36 dB at
+  code pairs 32, 37, 52 and 64 at ss_cold and at 64 at ff_hot, the pairs
+  run above 26), so the input is held there to the transistor figure of
+  code pair 127, 2.4 uA over all corners, until transistor runs replace
+  the map.
+- The THD figures and the permitted peaks hold for the load at OUT of the
+  operating conditions, the benches' diode.
+- After an input above the permitted peak, the gain holds to its figures
+  again only after a PD cycle. A large input at f0 drives the gates of the
+  splitter's gated NMOS cascodes (NG1 to NG3) above their bias, and the
+  small pass devices that return them conduct weakly at slow corners, so
+  the gain stays in error after the overload ends; power-down pulls those
+  gates to VSS. In one ngspice run at ss_cold on commit d19bec9 (a deck
+  not kept as a bench: schematic core, BP at code pair 26, 30 uA at
+  850 kHz for 15 us, then 1 uA), NG2 rose from 1.09 V to 1.47 V on
+  average, and the output read 3.9 % high 1 us after the overload, 1.1 %
+  after 5 us, 0.2 % after 10 us and 0.01 % after 15 us, against the same
+  deck with 1 uA throughout. Larger or longer overloads and other corners
+  were not run.
 - The wake timing is shown by the wake runs in BP mode at the 1 MHz and
   250 kHz codes (26 and 2). A change of code or mode while PD is low does
   not lower READY, so the host must then allow the filter to settle itself.
@@ -194,6 +216,11 @@ labels such a mixed netlist schematic). The runs are:
   tt,ss_cold,ff_hot --samples 0, 2026-12-24
 - M: the model bench in the same run as S (commit c22d129), at tt, ss_cold
   and ff_hot
+- B: signoff sim signoff/kulbiquad.toml ac_br --corner tt, ss_cold and
+  ff_hot, each alone, on commit d19bec9, 2026-12-25. The bench takes the
+  least gain on a sweep of 4000 points a decade from half to twice the
+  null's place; the null lies at 945.6, 823.6 and 1087.6 kHz, a little
+  below f0.
 
 The plots are drawn by ``make datasheet`` from the runs named in their
 captions.
@@ -380,11 +407,11 @@ captions.
      - S
    * - BR notch depth below the f0/10 gain
      - at least 20 dB (own row)
-     - 48.8 dB
-     - 46.7 dB
-     - 51.0 dB
+     - 25.4 dB
+     - 29.7 dB
+     - 21.7 dB
      - extracted
-     - S
+     - B
    * - DAC error at code 127, output at 0.15 V
      - -2 to +2 % (own row)
      - -0.80 %
@@ -460,7 +487,7 @@ The permitted input peak is the peak at f0 that gives a THD of -36 dB. The
 model includes the class-A limit of the Z copies and the second-order term of
 the transconductors, whose half tails leave saturation at high codes.
 
-.. list-table:: Permitted input peak at f0, model (code map of 2026-12-24)
+.. list-table:: Permitted input peak at f0, model (code map of 2026-12-24); the rows above code pair 26 are the model's alone and fail on transistors at code pairs 32 to 64 (below)
    :header-rows: 1
 
    * - Code pair
@@ -523,37 +550,37 @@ the transconductors, whose half tails leave saturation at high codes.
      - 7.25
      - 7.12
      - 7.31
-   * - 32, 32
+   * - 32, 32, model only
      - 1030.9
      - 7.44
      - 7.27
      - 7.54
-   * - 37, 37
+   * - 37, 37, model only
      - 1067.9
      - 7.46
      - 7.28
      - 7.56
-   * - 52, 52
+   * - 52, 52, model only
      - 1151.6
      - 7.3
      - 7.11
      - 7.4
-   * - 64, 64
+   * - 64, 64, model only
      - 1201.7
      - 7.1
      - 6.75
      - 7.23
-   * - 80, 80
+   * - 80, 80, model only
      - 1256
      - 6.54
      - 5.94
      - 7.03
-   * - 100, 100
+   * - 100, 100, model only
      - 1312
      - 5.64
      - 4.79
      - 6.53
-   * - 127, 127
+   * - 127, 127, model only
      - 1375.8
      - 4.53
      - 3.7
@@ -570,11 +597,61 @@ ss_cold and ff_hot only the 5 uA figure of the sign-off run exists (-29.8 dB
 and -38.3 dB), and the ss_cold value assumes the THD falls by 6 dB for each
 halving of the peak, as a second harmonic does. The model reads the top-code
 peak 1 uA (tt) to 1.3 uA (ss_cold) high, mostly from the input fixture that
-the map leaves out. Above code pair 64, where the peak falls with the code,
-the integrator should therefore hold the input to the transistor figure of
-code pair 127, 2.4 uA over all corners. Below code pair 64 the map's figure
-stands. At code pair 26 it is on the safe side of the transistors (7.3 uA
-against about 8.2 uA at tt).
+the map leaves out.
+
+Above code pair 26 the map's peaks are not met on transistors. Copies of the
+thd bench with the code pair and the peak of the map changed, run on the
+extracted core on commit d19bec9 (``signoff sim signoff/kulbiquad.toml thd
+--corner C`` in a copy of the tree, 2026-12-25), give the THD at the map's
+own peak below. Up to code pair 26 the map's figure holds at the pairs run;
+above it the THD misses -36 dB at every pair run at ss_cold and at code pair
+64 at ff_hot. There the integrator holds the input to the transistor figure
+of code pair 127, 2.4 uA over all corners, until transistor runs replace the
+map. At code pair 26 the map is also on the safe side of the transistors at
+tt (7.3 uA against about 8.2 uA).
+
+.. list-table:: THD at the map's permitted peak, extracted core
+   :header-rows: 1
+
+   * - Code pair
+     - Corner
+     - Map's peak
+     - THD
+   * - 20, 20
+     - ss_cold
+     - 6.29 uA
+     - -40.5 dB
+   * - 26, 26
+     - ss_cold
+     - 7.12 uA
+     - -37.3 dB
+   * - 26, 26
+     - ff_hot
+     - 7.31 uA
+     - -37.5 dB
+   * - 32, 32
+     - ss_cold
+     - 7.27 uA
+     - -35.6 dB
+   * - 37, 37
+     - ss_cold
+     - 7.28 uA
+     - -34.6 dB
+   * - 52, 52
+     - ss_cold
+     - 7.11 uA
+     - -32.5 dB
+   * - 64, 64
+     - ss_cold
+     - 6.75 uA
+     - -31.8 dB
+   * - 64, 64
+     - ff_hot
+     - 7.23 uA
+     - -35.9 dB
+
+No pair above 26 was run at tt, no pair between 26 and 127 other than 64 at
+ff_hot, and no pair below 20 in these copies.
 
 The map's Q at the lowest codes reads lower than the transistors (0.86
 against 0.97 at code pair 1, tt), because it drives node A with an ideal

@@ -229,7 +229,7 @@ The landed build was reviewed again, one area to each reviewer (layout and
 extraction, the model, the logic and its flow, the documents), together with
 the plan for fine codes and the f0 calibration. The rows below are the
 findings that the offset, fine-code and model work covers, with S1 a
-crossing case found after it. The figures come
+crossing case and S2 a bench error found after it. The figures come
 from ``.ci/run`` on a clean clone of commit 89d6cb1 unless a row names
 another run. The findings on the routed sequencer, the datasheet's permitted
 peak and the calibration stay open for the work that follows.
@@ -309,3 +309,8 @@ peak and the calibration stay open for the work that follows.
      - blocks thd
      - The switch is W = 8 and drops 46 mV.
      - thd_slow_hot: -47.1 dB, CI run of c22d129.
+   * - S2
+     - ac_br read the gain at 100 MHz, the sweep's end, as the notch.
+     - misstates br_notch
+     - Least gain on a fine sweep from half to twice the null's place.
+     - ac_br on d19bec9: 25.4, 29.7, 21.7 dB (tt, ss_cold, ff_hot).

@@ -51,7 +51,7 @@ The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic'
 | LP phase at f0/10 | 160 to 180 deg (own row) | 173.1 deg | 171.9 deg | 173.8 deg | extracted |
 | BR gain at f0/10 | -2 to +1 dB (own row) | -0.20 dB | -0.27 dB | -0.22 dB | extracted |
 | BR gain at 3 f0 | -2 to +1 dB (own row) | +0.40 dB | +0.22 dB | +0.55 dB | extracted |
-| BR notch depth below the f0/10 passband | at least 20 dB (own row) | 48.8 dB | 46.7 dB | 51.0 dB | extracted |
+| BR notch depth below the f0/10 passband, least gain from half to twice the null's place | at least 20 dB (own row) | 25.4 dB | 29.7 dB | 21.7 dB | extracted (ac_br runs of d19bec9) |
 | READY, 250 kHz code | at most 20 us (own row) | 12.00 us | 12.00 us | 12.00 us | extracted |
 | amplitude error at READY, 250 kHz code | at most 2 % (own row) | 0.155 % | 0.123 % | 0.159 % | extracted |
 | THD, 5 uA at f0 of code 127 | at most -36 dB (own row, open) | -32.6 dB | -29.9 dB | -35.7 dB | extracted |
@@ -65,6 +65,8 @@ The filter core (both CCTAs, C1 and C2) is drawn by `layout/core.py` from Magic'
 | f0 shift for Q from 1 to 2 at constant IS1 IS2, on code pairs (Q reached) | at most 3 % (stretch) | 23.3 % (2) | 24.6 % (1.91) | 20.0 % (2) | model |
 
 The offset statistic of 30 samples spreads from draw to draw. Three other fixed-seed draws of 30 at tt gave mean + 3 sigma of 195, 290 and 292 nA (sigma 62, 93 and 84 nA; `signoff sim signoff/kulbiquad.toml offset --corner tt --samples 30 --seed N` with N = 2, 3 and 4, commit 51d5b09), against 204 nA on CI's draw. The 100-sample row (sigma 71 nA) is the one we hold the design to.
+
+The BR notch row comes from `signoff sim signoff/kulbiquad.toml ac_br --corner C` at the three corners on commit d19bec9, whose bench takes the least gain on a sweep of 4000 points a decade from half to twice the null's place. The null lies at 945.6 kHz at tt, 823.6 kHz at ss_cold and 1087.6 kHz at ff_hot, a little below f0, and the row's 20 dB holds by 1.7 dB at ff_hot.
 
 Two rows are open and listed in `signoff/pending` with their figures: the THD of a 5 uA input at the top code, and the model's Q at code 127 at ff_hot, where the transistors' Q falls to 0.899 since ccta2's copies were made longer for the offset. Stretch rows gate nothing and are printed as notes. The offset stretch (150 nA) and the Q shift (3 %) are both missed, as the table shows.
 
@@ -138,7 +140,7 @@ The targets need ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenROAD wi
 |---|---|---|
 | IN | input, current | electrode sense current, held at VCM by the splitter's regulated input |
 | CM | output, voltage | electrode return, driven to the reference by a class-AB driver; designed for the electrode (100 kOhm in parallel with 5 pF to IN) plus 0 to 20 pF from CM to VSS |
-| OUT | output, current | filtered current into the next stage's diode-connected NMOS input |
+| OUT | output, current | filtered current into the next stage's diode-connected NMOS input. The benches' load is an nfet_01v8 diode, W = 2 um and L = 1 um, fed 10 uA, which holds OUT at 0.75 V at ff_hot to 0.82 V at ss_cold; the THD figures and permitted peaks hold for that load |
 | IREF | input, current | 5 uA reference current sourced into the pin |
 | PD | input | power-down, high while VDD ramps; asserts asynchronously |
 | CLK | input | 8 MHz clock for the wake-up counts; gated off while PD is high |
@@ -150,7 +152,7 @@ The targets need ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenROAD wi
 | READY | output | rises 12 us after PD falls, once the filter has settled |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 
-The input peak at f0 must stay below the permitted peak of the code, tabled in `doc/datasheet.rst` from the code map: about 0.2 uA at code 1, 7.3 uA at code 26, and 2.4 uA over all corners above code 64, where the transconductors' half tails limit it. At the top codes even 5 uA exceeds the THD limit, as the pending list records.
+The input peak at f0 must stay below the permitted peak of the code. Up to code pair 26 it is the code map's figure, tabled in the datasheet (Tuning and code map): about 0.2 uA at code 1 and 7.3 uA at code 26. Above code pair 26 the map's peaks are not met on transistors (the THD misses -36 dB at code pairs 32, 37, 52 and 64 at ss_cold and at 64 at ff_hot, the pairs run above 26, datasheet, Tuning and code map), so there the input is held to the transistor figure of code pair 127, 2.4 uA over all corners, until transistor runs replace the map. At the top codes even 5 uA exceeds the THD limit, as the pending list records. After an input above the permitted peak, the gain holds again only after a PD cycle.
 
 ## Layout of the project
 
