@@ -589,15 +589,15 @@ the transconductors, whose half tails leave saturation at high codes.
      - 1398
      - 3.5
      - 2.4 (estimate)
-     - above 5
+     - 4.8 (estimate)
 
 The transistor row is the check of the map at the top code. At tt it is
 interpolated between the 2 uA and 5 uA points of the THD sweep below. At
-ss_cold and ff_hot only the 5 uA figure of the sign-off run exists (-29.8 dB
-and -38.3 dB), and the ss_cold value assumes the THD falls by 6 dB for each
-halving of the peak, as a second harmonic does. The model reads the top-code
-peak 1 uA (tt) to 1.3 uA (ss_cold) high, mostly from the input fixture that
-the map leaves out.
+ss_cold and ff_hot only the 5 uA figure of the sign-off run exists (-29.9 dB
+and -35.7 dB in the CI run of c22d129), and the values assume that the THD
+falls by 6 dB for each halving of the peak, as a second harmonic does. The
+model reads the top-code peak 1.0 uA (tt), 1.3 uA (ss_cold) and 1.1 uA
+(ff_hot) high, mostly from the input fixture that the map leaves out.
 
 Above code pair 26 the map's peaks are not met on transistors. Copies of the
 thd bench with the code pair and the peak of the map changed, run on the
