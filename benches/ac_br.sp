@@ -13,9 +13,9 @@ ac dec 200 10k 100meg
 let h = i(vout)
 meas ac low_db find vdb(h) at=100k
 meas ac high_db find vdb(h) at=3meg
-* The null lies near f0; the coarse sweep only places it. Outside the
-* passband points the gain falls with frequency, so the least gain of the
-* whole sweep would be the end of the sweep, not the notch.
+* The null lies near f0; the coarse sweep only places it between the two
+* passband points. Above three times f0 the gain falls with frequency, so
+* the least gain of the whole sweep is its end, not the notch.
 meas ac f_rough min_at vdb(h) from=100k to=3meg
 set br_low = "$&low_db"
 set br_high = "$&high_db"
