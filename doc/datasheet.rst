@@ -134,7 +134,9 @@ Operating conditions
      - besides the electrode
    * - Load at OUT
      - nfet_01v8 diode, W = 2 um, L = 1 um, fed 10 uA; OUT at 0.75 V
-       (ff_hot) to 0.82 V (ss_cold)
+       (ff_hot) to 0.82 V (ss_cold), operating points of the thd bench
+       copies at code pairs 52 and 64 on commit d19bec9 (Tuning and code
+       map), extracted core
      - the next stage as the benches draw it; the THD figures and permitted
        peaks hold for this load
    * - Codes D1 and D2

@@ -140,7 +140,7 @@ The targets need ngspice, Yosys (with `read_slang`), Icarus Verilog, OpenROAD wi
 |---|---|---|
 | IN | input, current | electrode sense current, held at VCM by the splitter's regulated input |
 | CM | output, voltage | electrode return, driven to the reference by a class-AB driver; designed for the electrode (100 kOhm in parallel with 5 pF to IN) plus 0 to 20 pF from CM to VSS |
-| OUT | output, current | filtered current into the next stage's diode-connected NMOS input. The benches' load is an nfet_01v8 diode, W = 2 um and L = 1 um, fed 10 uA, which holds OUT at 0.75 V at ff_hot to 0.82 V at ss_cold; the THD figures and permitted peaks hold for that load |
+| OUT | output, current | filtered current into the next stage's diode-connected NMOS input. The benches' load is an nfet_01v8 diode, W = 2 um and L = 1 um, fed 10 uA, which holds OUT at 0.75 V at ff_hot to 0.82 V at ss_cold (operating points of the thd bench copies at code pairs 52 and 64 on commit d19bec9, extracted core, datasheet, Tuning and code map); the THD figures and permitted peaks hold for that load |
 | IREF | input, current | 5 uA reference current sourced into the pin |
 | PD | input | power-down, high while VDD ramps; asserts asynchronously |
 | CLK | input | 8 MHz clock for the wake-up counts; gated off while PD is high |
